@@ -1,0 +1,45 @@
+# TATSI: a 30 uA neural stimulus driver, SKY130 hard macro.
+#   make          netlists, then the whole driver at typical into 50 kOhm: its figures and
+#                 docs/drive_typical.png (electrode current and both blocking-capacitor voltages)
+#   make test     pytest, then `signoff run` on each configuration in signoff/
+#   make netlist  xschem leaves into build/netlist/
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+HOME     ?= /tmp
+
+LEAVES   := tatsi_iref tatsi_out tatsi_ls tatsi_phase tatsi_cdiv tatsi_ladder tatsi_sacomp
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt
+
+.PHONY: all deps netlist typical test pytest signoff clean
+
+all: typical
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# xschem wants $HOME/.xschem; it exits non-zero on an unconnected pin, which stops make.
+# One run at a time: xschem runs started together can cut a netlist short.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
+
+netlist: $(NETLISTS)
+
+typical: deps netlist
+	signoff sim signoff/tatsi.toml drive --corner tt --at rload=50e3,cseries_uf=0
+	$(PYTHON) -m tatsi.plot $(DRIVE)/drive.txt docs/drive_typical.png
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 20 60 20 {}
+L 4 -60 -60 -60 20 {}
+L 4 60 -60 60 20 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=ELEC dir=in}
+L 7 -80 -40 -60 -40 {}
+T {ELEC} -55 -44 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=VFB dir=out}
+L 7 60 -40 80 -40 {}
+T {VFB} 55 -44 0 1 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=DRST dir=in}
+L 7 -80 -20 -60 -20 {}
+T {DRST} -55 -24 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VSS dir=inout}
+L 7 -80 0 -60 0 {}
+T {VSS} -55 -4 0 0 0.2 0.2 {}
+T {@symname} -50 25 0 0 0.25 0.25 {}
+T {@name} -50 -75 0 0 0.25 0.25 {}

@@ -1,0 +1,25 @@
+# Whole macro: ngspice far slower than the 2 s a simulated microsecond budgeted (R9)
+
+**Seen.** The first whole-macro drive run (typical corner, 20 kOhm, 25 us simulated) took over
+10 minutes, about 25 s a simulated microsecond with two runs side by side: the locked rows'
+runs would need several hours of CI. A 3 us slice of the same deck, run alone with ngspice
+(`tran` to 3 us, 10 ns maximum step), took 40 s; with tatsi_phase replaced by ideal sources
+(a measurement only, never a product netlist) it took 3 s. Iteration counts were 2,965 against
+4,294 for the same 920 time points: the cost is the evaluation of each transistor at each
+iteration, and tatsi_phase held most of the transistors (about 1,100, with two chains of 22 to
+26 delay cells for the discharge lag), the vector-instanced mirror units of tatsi_iref and
+tatsi_out about 250 more. KLU instead of Sparse, gear, and looser tolerances changed nothing
+worth having (38-40 s, 25 s, 18 s with reltol 2e-3, which would cost accuracy).
+
+**Cause.** Transistor count, not time steps: a standard-cell flip-flop is 24-32 transistors, and
+each leg of a binary-weighted mirror drawn as N separate units is N transistors.
+
+**Fix so far.**
+- Mirror legs and source arrays are one instance each with mult = N (tatsi_iref, tatsi_out). The
+  kit draws mismatch with sigma / sqrt(W L mult), which is the spread of N units in parallel, so
+  the legs' statistics stay; what is lost is unit-to-unit placement, which a schematic does not
+  model anyway.
+- The discharge lag in tatsi_phase is two delay cells (about 1 ns with the NOR and the buffer)
+  instead of 22.
+- With both, a 25 us drive run took 6 minutes beside a second run: about 14 s a microsecond.
+  Still too slow; a tatsi_phase of sized gates with far fewer transistors is the next step.

@@ -1,0 +1,18 @@
+# Whole macro at ff_hot: the discharge switches stopped after the first period
+
+**Seen.** The drive bench at ff_hot gave 15.6 uA at 20 kOhm, a half-period deviation of 280%
+and 1.07 V left on a blocking capacitor; at 100 kOhm the mean was right (30.08 uA) but the
+deviation was 38% and 2.4 V was left. A 3.2 us rerun of the same deck with the phase and
+level-shifter nodes saved showed DS1 high in the first period only: the negative-edge flip-flops
+that make PRE1 and PRE2 stopped toggling, so SO stayed closed and SD open, and C1 charged turn
+after turn. tatsi_phase's own bench, with a shorter step, did not show it.
+
+**Cause.** Numerical, not the circuit: with ngspice's default charge tolerance (chgtol 1e-14 C)
+the time-step control lets the flip-flops' small internal nodes move too far in one step, and a
+standard-cell latch can resolve the wrong way. tatsi_phase's bench found edge times up to 0.7 ns
+off with the default, and flips between clock edges when the step was allowed to reach 20 ns.
+
+**Fix.** `chgtol=1e-16` for every simulation (`[spice] options` in signoff/tatsi.toml, and in the
+decks that tatsi/tester.py writes); the 3.2 us rerun then showed DS1 and DS2 pulsing every
+period and C1 emptied to 0.00 V. The maximum time step of whole-macro decks stays at 2 ns. It
+costs time: the same 3.2 us took 45 s instead of 29 s.
