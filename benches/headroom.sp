@@ -33,16 +33,20 @@ let v15 = elec0 + 1.5
 if v15 lt vmin
   let v15 = vmin
 end
-alter vcc dc = $&v20
+* vectors live in their own plot: carry the numbers to the next run as variables
+set v20s = "$&v20"
+set v15s = "$&v15"
+alter vcc dc = $v20s
 tran 1n 25.03u 0 2n
 meas tran i20 avg i(vsense) from=5.03u to=25.03u
-alter vcc dc = $&v15
+set i20s = "$&i20"
+alter vcc dc = $v15s
 tran 1n 25.03u 0 2n
 meas tran i15 avg i(vsense) from=5.03u to=25.03u
 meas tran elec15 avg v(elec) from=5.03u to=25.03u
-let di_pct = 100*abs(i15 - i20)/i20
-let headroom_v = v15 - elec15
-let i20_ua = i20*1e6
+let di_pct = 100*abs(i15 - $i20s)/$i20s
+let headroom_v = $v15s - elec15
+let i20_ua = $i20s*1e6
 let i15_ua = i15*1e6
 echo "di_pct = $&di_pct"
 echo "headroom_v = $&headroom_v"

@@ -162,7 +162,7 @@ def figures_adaptor(p, code):
             errors += int(got != expected_code(r))
             margin = min(margin, min(abs(vfb - v) for v in tapv))
             ratio_err = max(ratio_err, abs(3 * vfb / elec - 1) * 100)
-            print(f"load_kohm = {r / 1e3:g}  # code {got}, expected {expected_code(r)}, "
+            print(f"load {r / 1e3:g} kOhm: code {got}, expected {expected_code(r)}, "
                   f"VFB {vfb:.4f} V, ELEC {elec:.4f} V", file=sys.stderr)
     return errors, margin * 1e3, ratio_err
 

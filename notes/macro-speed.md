@@ -22,4 +22,9 @@ each leg of a binary-weighted mirror drawn as N separate units is N transistors.
 - The discharge lag in tatsi_phase is two delay cells (about 1 ns with the NOR and the buffer)
   instead of 22.
 - With both, a 25 us drive run took 6 minutes beside a second run: about 14 s a microsecond.
-  Still too slow; a tatsi_phase of sized gates with far fewer transistors is the next step.
+- tatsi_phase redrawn in sized CMOS gates, 216 transistors instead of about 500 (notes/phase-lean.md;
+  the schematic is written by xschem/gen_tatsi_phase.py). The same drive run pair then took 135 s:
+  about 5.4 s a simulated microsecond with two decks side by side.
+
+**Still open.** 2 s a microsecond is not reached (R9): the other 210 transistors and the 2 ns
+maximum step now weigh as much as tatsi_phase. CI's time for the locked rows is in the README.

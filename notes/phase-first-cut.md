@@ -1,4 +1,8 @@
-# tatsi_phase, first cut
+# tatsi_phase, first cut (kit standard cells; since replaced)
+
+This first cut was replaced by the sized-gate tatsi_phase of 216 transistors for simulation speed
+(notes/macro-speed.md, notes/phase-lean.md); its figures below are those of the standard-cell
+version, kept as the record of what was tried.
 
 Kit standard cells (sky130_fd_sc_hd), `xschem/tatsi_phase.sch`, bench `benches/phase.sp`
 (bench `phase`). The state equations are in the schematic's header. Figures are from
