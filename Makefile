@@ -12,7 +12,7 @@ HOME     ?= /tmp
 LEAVES   := tatsi_iref tatsi_out tatsi_ls tatsi_phase tatsi_cdiv tatsi_ladder tatsi_sacomp
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt
+DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_50000.0
 
 .PHONY: all deps netlist typical test pytest signoff clean
 
@@ -30,7 +30,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 netlist: $(NETLISTS)
 
 typical: deps netlist
-	signoff sim signoff/tatsi.toml drive --corner tt --at rload=50e3,cseries_uf=0
+	signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at rload=50e3 --at cseries_uf=0
 	$(PYTHON) -m tatsi.plot $(DRIVE)/drive.txt docs/drive_typical.png
 
 pytest: deps

@@ -2,7 +2,7 @@
 * low except where said; trim code 16.
 *   a: VCC rises first (0..5 us to vcc_max), VDD only at 10..15 us, RST_N released at 17 us
 *   b: VDD rises first (0..5 us), VCC at 10..15 us, RST_N released at 17 us
-*   c: both supplies up, RST_N held low, TRIG high from 3 to 12 us
+*   c: both supplies up (ramped over the first 2 us), RST_N held low, TRIG high from 3 to 12 us
 * The host's 1 uA reference is powered from VDD: it rises with VDD (a B-source in the bench)
 * and cannot push IREF more than a diode above VDD.
 * elec_charge_pc: the largest of the three integrals of |I(ELEC)| over 0..20 us, in pC
@@ -44,8 +44,8 @@ vsB elecB elB 0
 rlB elB 0 20k
 
 * ---- c: reset held low, a trigger arrives
-vccC vccC 0 {vcc_max}
-vddC vddC 0 {vdd}
+vccC vccC 0 pwl(0 0 2u {vcc_max})
+vddC vddC 0 pwl(0 0 2u {vdd})
 vrstC rstC 0 0
 vclkC clkCs 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclkC clkCs clkC 1k

@@ -16,3 +16,8 @@ off with the default, and flips between clock edges when the step was allowed to
 decks that tatsi/tester.py writes); the 3.2 us rerun then showed DS1 and DS2 pulsing every
 period and C1 emptied to 0.00 V. The maximum time step of whole-macro decks stays at 2 ns. It
 costs time: the same 3.2 us took 45 s instead of 29 s.
+
+The first run of the trim bench (typical corner, before the option was in its decks) measured
+6.83 uA at 100 kOhm where the drive bench gives 30.20 uA; the same bench with the option gave
+29.88-30.23 uA over ten samples in the clean-clone CI run. That one was not rerun without the
+option to confirm the same mechanism.
