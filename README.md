@@ -26,7 +26,8 @@ supply VCC 2.5 to 5.0 V, 0 to 70 C.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-23 (signoff 1.6c, `signoff run
+Figures from the clean-clone `.ci/run` of 2026-12-23 (commit 25c46cd; the run of 59895bb gave the same
+figures and ended SIGNOFF OPEN in 39 min 37 s) (signoff 1.6c, `signoff run
 signoff/tatsi.toml`, 37 min 52 s for the whole of `.ci/run` on 8 cores), all on the **schematic**
 (xschem leaves, estimated wire loads, no layout yet). Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C,
 low MIM; ff_hot 1.98 V 70 C, high MIM. Mismatch rows: fixed seeds at tt (trim 10 samples,
