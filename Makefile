@@ -1,8 +1,9 @@
 # TATSI: a 30 uA neural stimulus driver, SKY130 hard macro.
-#   make          netlists, then the whole driver at typical into 50 kOhm: its figures and
-#                 docs/drive_typical.png (electrode current and both blocking-capacitor voltages)
-#   make test     pytest, then `signoff run` on each configuration in signoff/
-#   make netlist  xschem leaves into build/netlist/
+#   make            netlists, then the whole driver at typical into 50 kOhm: its figures, and
+#                   doc/drive_typical.png (electrode current and both blocking-capacitor voltages)
+#   make test       pytest, then `signoff run` on each configuration in signoff/
+#   make netlist    xschem leaves into build/netlist/
+#   make crossings  each block's bench at the crossings of the ranges (outside CI), build/crossings/
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -13,8 +14,10 @@ LEAVES   := tatsi_iref tatsi_out tatsi_ls tatsi_phase tatsi_cdiv tatsi_ladder ta
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_50000.0
+CROSSING_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_rc_high,ff_rc_low
+CROSSING_BENCHES := iref irefstep ls phase comp divider out
 
-.PHONY: all deps netlist typical test pytest signoff clean
+.PHONY: all deps netlist typical test pytest signoff crossings clean
 
 all: typical
 
@@ -31,7 +34,7 @@ netlist: $(NETLISTS)
 
 typical: deps netlist
 	signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at rload=50e3 --at cseries_uf=0
-	$(PYTHON) -m tatsi.plot $(DRIVE)/drive.txt docs/drive_typical.png
+	$(PYTHON) -m tatsi.plot $(DRIVE)/drive.txt doc/drive_typical.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +43,16 @@ signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
+
+# every bench runs, failures too; the target fails at the end if one did
+crossings: netlist
+	@mkdir -p build/crossings; fail=0; \
+	for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b at $(CROSSING_CORNERS)"; \
+	  signoff sim crossings/crossings.toml $$b --corner $(CROSSING_CORNERS) --samples 0 \
+	    > build/crossings/$$b.log 2>&1 || fail=1; \
+	  grep -E "^row |^$$b " build/crossings/$$b.log; \
+	done; exit $$fail
 
 clean:
 	rm -rf build

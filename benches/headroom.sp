@@ -1,21 +1,20 @@
-* headroom: the whole macro at code 16 into rload; VCC set from the ELEC measured in a first
-* short run (R6): ELEC + 2.0 V, then ELEC + 1.5 V, never below vcc_min.
-* di_pct = |I(1.5 V) - I(2.0 V)| / I(2.0 V); headroom_v = VCC - mean ELEC in the 1.5 V run.
-* Means over the 20 us window from 4 us after TRIG (ngspice meas avg).
+* headroom (R6): the whole macro at code 16 into rload, VCC from the measured ELEC
+* first run: where ELEC sits; then VCC = ELEC + 2.0 V and ELEC + 1.5 V, never below vcc_min
+* figures: di_pct, |I(1.5 V) - I(2.0 V)| / I(2.0 V) over 20 us from 4 us after TRIG; headroom_v
 
-* ---- parameters (rload from the row)
+* parameters (rload from the row)
 .param rload = 50e3
 .param trimcode = 16
 .param vhost = {vdd}
 
-* ---- supplies, trigger, and the host's references, clock, reset and trim
+* supplies, trigger, and the host's references, clock, reset and trim
 vdd vdd 0 {vdd}
 vcc vcc 0 {min(vcc_max, 30e-6*rload + headroom)}
 vtrig trigs 0 pwl(0 0 1.03u 0 1.031u {vhost})
 .include $ROOT/spice/tatsi_top.spice
 .include $ROOT/benches/host.inc
 
-* ---- electrode load
+* electrode load
 vsense elec el 0
 rload el 0 {rload}
 

@@ -1,9 +1,7 @@
-* host.inc: what the host chip gives the TATSI macro in every whole-macro bench: the 1 uA
-* reference, the 1.0 V ladder reference, the 5 MHz clock, the reset release at 0.2 us and the
-* static trim code, each through a real source impedance with 1 ns edges.
-* The deck itself gives .param trimcode (16 is typical) and vhost (the host's logic level, VDD),
-* VDD (vdd), VCC (vcc), TRIG (trigs)
-* and the electrode load. Bit k of the code is floor(code/2^k) - 2*floor(code/2^(k+1)).
+* host: the 1 uA reference, the 1.0 V ladder reference, the 5 MHz clock, reset released at
+* 0.2 us and the static trim code, each through a real source impedance with 1 ns edges
+* the deck gives .param trimcode and vhost, VDD (vdd), VCC (vcc), TRIG (trigs) and the load
+* bit k of the code: floor(code/2^k) - 2*floor(code/2^(k+1))
 vrefsup refsup 0 {vhost}
 iref refsup iref 1u
 vvrefl vreflsrc 0 1.0

@@ -1,18 +1,6 @@
-* tatsi_iref: trimmed reference mirror, all 32 codes, IOUT and IBC over their ranges, VDD off
-*
-* IREF: the tester's 1.0 uA source, held from its own 1.8 V rail (vtst), with 1 pF of pad and
-* wire, and a long NMOS diode up to that rail (the source's compliance when the mirror takes no current).
-* TRIM[4:0]: static VDD-level bits through 1 kOhm. IOUT and IBC end in voltage sources, as in
-* tatsi_out where they feed the PMOS mirror diode and the cascode bias (1.2-3.8 V, 1.0-3.5 V).
-* Figures:
-*   iout_cN_ua     IOUT at code N = 0..31, IOUT at 2.5 V, IBC at 2.2 V
-*   ibc_ua         IBC at code 16
-*   dnl_pct        largest |step - mean step| over the 31 steps, in % of the mean step
-*   step_min_pct   smallest step in % of IOUT at code 16 (> 0: monotonic; 1 is the design step)
-*   iout_range_pct largest minus smallest IOUT over IOUT = 1.2..3.8 V at code 16, in % of IOUT(2.5 V)
-*   ibc_range_pct  the same for IBC over 1.0..3.5 V
-*   idd_ua         VDD current at code 16 (the trim sources are apart)
-*   iout_novdd_na, ibc_novdd_na   IOUT and IBC with VDD = 0 (TRIM at 0 too), IREF still on
+* iref: tatsi_iref over its 32 codes, its output ranges, and with VDD off
+* IREF from the tester's 1 uA source and its own 1.8 V rail (1 pF pad, a long NMOS as its
+* compliance); TRIM bits through 1 kOhm; IOUT and IBC into sources at tatsi_out's levels
 
 vdd vdd 0 {vdd}
 vtst vtst 0 1.8
@@ -46,7 +34,7 @@ setplot const
 let icode = vector(32) * 0
 setplot previous
 
-* ---- all 32 codes, one operating point each
+* all 32 codes, one operating point each
 let c = 0
 while c < 32
   let b4 = floor(c / 16)
@@ -66,7 +54,7 @@ while c < 32
   let c = c + 1
 end
 
-* ---- steps
+* steps
 let steps = vector(31)
 let k = 0
 while k < 31
@@ -79,7 +67,7 @@ let step_min_pct = 100 * vecmin(steps) / icode[16]
 echo "dnl_pct = $&dnl_pct"
 echo "step_min_pct = $&step_min_pct"
 
-* ---- code 16: IBC, VDD current, IOUT and IBC over their ranges
+* code 16: IBC, VDD current, IOUT and IBC over their ranges
 alter vt4 dc = $vddv
 alter vt3 dc = 0
 alter vt2 dc = 0
@@ -102,7 +90,7 @@ let ib = -i(vbc)
 let ibc_range_pct = 100 * (vecmax(ib) - vecmin(ib)) / ($ibc * 1e-6)
 echo "ibc_range_pct = $&ibc_range_pct"
 
-* ---- VDD off, IREF on: no current may flow into IOUT or IBC
+* VDD off, IREF on: no current may flow into IOUT or IBC
 alter vdd dc = 0
 alter vt4 dc = 0
 op

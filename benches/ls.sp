@@ -1,13 +1,6 @@
-* tatsi_ls bench: delays, edges, static current and energy per edge at VCC = vcc_min and vcc_max;
-* power-up with VDD = 0 and IN = 0 while VCC ramps 0 -> 5 V in 10 us.
-* Shifter xlsa runs on VCC = vcc_min (2.5 V), xlsb on vcc_max (5.0 V); each IN comes from a kit
-* inverter fed through 1 kOhm with 1 ns edges (IN rises at about 100 ns, falls at about 301 ns).
-* Product load on OUT and on OUTB: 50 fF of wiring and the gate of a g5v0d10v5 switch,
-* W = 10 um, L = 0.5 um (source, drain and body at VSS, so the gate is inverted when high).
-* Figures: delays IN at VDD/2 -> output at VCC/2; skew = (delay for IN falling) - (delay for IN
-* rising) of the same output; edges 10-90 %; static current = VCC + VDD current of one shifter;
-* energy per IN edge at 5 V from VCC and VDD over 100 ns after the edge, and the part of it that
-* charges the switch gate (budgeted apart in the architecture as "switch gates").
+* ls: tatsi_ls at vcc_min (xlsa) and vcc_max (xlsb), then a power-up with VDD = 0 while VCC ramps
+* IN from a kit inverter through 1 kOhm, 1 ns edges; OUT and OUTB loaded as in tatsi_out (50 fF
+* and a 10/0.5 um g5v0d10v5 switch gate); energy per edge at 5 V with the switch gate's part apart
 .param vlo={vcc_min} vhi={vcc_max}
 vdrv vdrv 0 {vdd}
 vdda vdda 0 {vdd}

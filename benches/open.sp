@@ -1,8 +1,5 @@
-* open (R2): open electrode (only 100 MOhm of leakage to VSS) at VCC = vcc_max, two short
-* pulses: TRIG 1.03..7.03 us and 10.03..17.03 us. The second pulse starts with ELEC left near
-* VCC by the first unless the ELEC ground switch emptied it.
-* Figures: vfb_min_v and vfb_max_v over the whole run (VFB must stay within 0..1.98 V, the
-* comparators' input range), code = T7+..+T1 after the second pulse's strobe (7 expected).
+* open (R2): open electrode (100 MOhm to VSS) at vcc_max, two pulses
+* figures: vfb_min_v, vfb_max_v over the run (VFB within 0..1.98 V); code after the second strobe (7)
 
 .param trimcode = 16
 .param vhost = {vdd}

@@ -1,14 +1,17 @@
 """Figures of the drive bench (benches/drive.sp), printed as `name = number` for signoff.
 
 The deck writes drive.txt (ngspice wrdata, one time column, a header of vector names) in its run
-folder ($SIGNOFF_DIR); this post-processor reads it and prints:
+folder ($SIGNOFF_DIR); this reads it and prints:
 
-  imean_ua        pulse-mean electrode current over the 20 us window from 4 us after TRIG
-  halfdev_pct     worst |mean over one 200 ns half-period - pulse mean| / pulse mean
-  settle_err_pct  (mean over the 400 ns period from 2 us after TRIG - imean) / imean, absolute
-  overhead_uw     mean(VCC*I_VCC + VDD*I_VDD) - mean(V_ELEC*I_ELEC) over the window
-  bias_mv         largest excursion of VBP or VCASC from its own window mean
-  residual_mv     largest |V(Ck)| just before its source turns on again, both capacitors
+  imean_ua            pulse-mean electrode current over the 20 us window from 4 us after TRIG
+  halfdev_pct         worst |mean over one turn - mean over those turns| / that mean, the turns
+                      cut at the sources' own edges (ST1 and ST2 rising) inside the window
+  strobe_halfdev_pct  the same for the turn in which STRB rises
+  settle_err_pct      (mean over the 400 ns period from 2 us after TRIG - imean) / imean, absolute
+  overhead_uw         mean power of every supply of the macro (VCC, VDD, the host's IREF and
+                      VREFL) less the load's, over the window
+  bias_mv             largest excursion of VBP or VCASC from its own window mean
+  residual_mv         largest |V(Ck)| just before its source turns on again, both capacitors
 """
 import os
 import sys
@@ -86,24 +89,34 @@ def residual(t, vc, st, level, t0, t1, before=1e-9):
 
 
 def figures(path):
-    cols = read_wrdata(path, ["ielec", "ivcc", "ivdd", "v(elec)", "vbp", "vcasc",
-                              "v(vcc)", "v(vdd)", "vc1", "vc2", "st1", "st2"])
+    cols = read_wrdata(path, ["ielec", "ivcc", "ivdd", "v(elec)", "vbp", "vcasc", "v(vcc)",
+                              "v(vdd)", "vc1", "vc2", "st1", "st2", "strb", "pref", "prefl"])
     t = cols["time"]
     i = cols["ielec"]
     imean = measure.pulse_mean(t, i, T_WIN0, T_WIN1)
-    half = measure.half_period_dev_pct(t, i, T_WIN0, T_WIN1)
+    half_vdd = 0.5 * float(np.median(cols["v(vdd)"]))
+    edges = sorted(x for st in ("st1", "st2") for x in rises(t, cols[st], half_vdd)
+                   if T_WIN0 <= x <= T_WIN1)
+    ip, turns = measure.halves_at_edges(t, i, edges)
+    devs = [100.0 * abs(m - ip) / abs(ip) for m in turns]
+    strobes = [x for x in rises(t, cols["strb"], half_vdd) if edges[0] <= x < edges[-1]]
+    if len(strobes) != 1:
+        raise ValueError(f"{len(strobes)} strobes inside the window, one expected")
+    k_strobe = int(np.searchsorted(edges, strobes[0], side="right")) - 1
     settle = measure.settle_err_pct(t, i, T_TRIG, imean)
-    p_sup = cols["v(vcc)"] * cols["ivcc"] + cols["v(vdd)"] * cols["ivdd"]
+    # p_sup = V_CC I_CC + V_DD I_DD + P(IREF) + P(VREFL);  overhead = mean(p_sup - V_ELEC I_ELEC)
+    p_sup = (cols["v(vcc)"] * cols["ivcc"] + cols["v(vdd)"] * cols["ivdd"]
+             + cols["pref"] + cols["prefl"])
     p_load = cols["v(elec)"] * i
     overhead = measure.pulse_mean(t, p_sup - p_load, T_WIN0, T_WIN1)
     bias = max(excursion(t, cols["vbp"], T_WIN0, T_WIN1),
                excursion(t, cols["vcasc"], T_WIN0, T_WIN1))
-    half_vdd = 0.5 * float(np.median(cols["v(vdd)"]))
     resid = max(residual(t, cols["vc1"], cols["st1"], half_vdd, T_WIN0, T_WIN1),
                 residual(t, cols["vc2"], cols["st2"], half_vdd, T_WIN0, T_WIN1))
     return {
         "imean_ua": imean * 1e6,
-        "halfdev_pct": half,
+        "halfdev_pct": max(devs),
+        "strobe_halfdev_pct": devs[k_strobe],
         "settle_err_pct": settle,
         "overhead_uw": overhead * 1e6,
         "bias_mv": bias * 1e3,

@@ -11,7 +11,7 @@ import math
 
 import numpy as np
 
-__all__ = ["pulse_mean", "half_period_dev_pct", "settle_err_pct"]
+__all__ = ["pulse_mean", "half_period_dev_pct", "halves_at_edges", "settle_err_pct"]
 
 
 def _series(t, i) -> tuple[np.ndarray, np.ndarray]:
@@ -86,6 +86,33 @@ def half_period_dev_pct(t, i, t0, t1, period=200e-9) -> float:
         raise ValueError("pulse mean is zero")
     means = [_window_mean(t, i, t0 + k * period, t0 + (k + 1) * period) for k in range(n)]
     return float(100.0 * max(abs(m - ip) for m in means) / abs(ip))
+
+
+def halves_at_edges(t, i, edges, spread=0.25) -> tuple[float, list[float]]:
+    """Pulse mean over whole turns, and the mean of each turn, cut at the sources' own edges.
+
+    edges: the times at which a source's turn starts (ST1 and ST2 rising, merged), increasing.
+    Turn k runs from edges[k] to edges[k + 1]. Raises ValueError with fewer than two edges, edges
+    that do not increase, or a turn more than `spread` off the median turn (a missing or extra
+    edge).
+    """
+    # I_k = mean over [e_k, e_k+1];  I_p = mean over [e_0, e_n]
+    t, i = _series(t, i)
+    try:
+        e = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("edges must be numbers") from None
+    if e.ndim != 1 or e.size < 2 or not np.all(np.isfinite(e)):
+        raise ValueError(f"need at least two finite edges, got {e.size}")
+    d = np.diff(e)
+    if np.any(d <= 0):
+        raise ValueError("edges do not increase")
+    med = float(np.median(d))
+    if np.any(np.abs(d - med) > spread * med):
+        raise ValueError(f"a turn of {d[np.argmax(np.abs(d - med))]:.4g} s against "
+                         f"{med:.4g} s: an edge is missing or extra")
+    ip = _window_mean(t, i, e[0], e[-1])
+    return ip, [_window_mean(t, i, a, b) for a, b in zip(e[:-1], e[1:])]
 
 
 def settle_err_pct(t, i, t_trig, imean, delay=2e-6, period=400e-9) -> float:

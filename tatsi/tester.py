@@ -1,25 +1,12 @@
-"""The production tester's stand-in: trim, then measure, on ngspice (command benches of signoff).
+"""The production tester's stand-in on ngspice: `python3 -m tatsi.tester trim|adaptor`.
 
-    python3 -m tatsi.tester trim      the `trim` bench
-    python3 -m tatsi.tester adaptor   the `adaptor` bench
+Command benches of signoff: one corner and mismatch sample a call, in $SIGNOFF_DIR, with the
+corner's $SIGNOFF_HEADER (models, seed, parameters) and $SIGNOFF_NETLIST (the leaves).
 
-Both run once for each corner and mismatch sample, in $SIGNOFF_DIR, with the corner's
-$SIGNOFF_HEADER (models, seed, parameters) and $SIGNOFF_NETLIST (the leaves).
-
-Production trim (tatsi.trim.search), in one ngspice process a sample: the whole macro at 27 C
-and VDD 1.8 V into 50 kOhm (VCC = 30 uA * 50 kOhm + 2 V = 3.5 V), the code found by successive
-approximation against the pulse-mean current over 5 us from 4 us after TRIG. Every production
-trim runs at 1.8 V and 27 C, whatever the corner; the code is then frozen and the corner's own
-VDD and temperature are applied (second process) before anything is measured, so that drift
-with supply and temperature after trim stays in the figures.
-
-trim prints:     code; imean_ua at 20 and at 100 kOhm (VCC by the bench rule, 20 us window);
-                 imean_vcc5_ua at 20 kOhm with VCC 5.0 V; err_pct, the worst |I - 30 uA| / 30 uA
-                 of those three.
-adaptor prints:  code_errors (loads 25..95 kOhm in 10 kOhm steps whose code T7+..+T1, read after
-                 the product's own strobe, differs from the group of 30 uA * R); margin_mv, the
-                 smallest |VFB - TAPk| at the strobe over loads and taps; ratio_err_pct, the worst
-                 |3 VFB / ELEC - 1| at the strobe.
+Every production trim runs at 1.8 V and 27 C into 50 kOhm, whatever the corner, in one transient:
+each step of the search alters the code's sources, lets the mirror settle and takes the mean over
+three whole periods. The code is then frozen and the corner's own VDD and temperature applied in a
+second transient, so that drift after trim stays in the figures.
 """
 import os
 import sys
@@ -33,9 +20,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_TRIG = 1.03e-6
 TARGET_UA = 30.0
 TRIM_RLOAD = 50e3
-TRIM_WINDOW = (T_TRIG + 2.4e-6, T_TRIG + 4.4e-6) # 2 us a search step, settled (settling row)
+PERIOD = 400e-9                                  # both halves, one turn each
+TRIM_FIRST = T_TRIG + 4.0e-6                     # end of the first step's window
+TRIM_SETTLE = 0.8e-6                             # after a code change
+TRIM_WINDOW = 3 * PERIOD
 MEAS_WINDOW = (T_TRIG + 4e-6, T_TRIG + 24e-6)    # 20 us, as every transistor row
 ADAPTOR_LOADS = [25e3 + 10e3 * k for k in range(8)]   # 25, 35, ..., 95 kOhm
+PULSE_EVERY = 6.6e-6                             # adaptor: one pulse a load
+PULSE_HIGH = 5.4e-6                              # TRIG high; the strobe comes about 5 us in
+PULSE_MEAN_FROM = 2.4e-6                         # after TRIG: settled (settling row)
 
 
 def env(name):
@@ -59,16 +52,21 @@ def bench_vcc(rload, p):
     return max(p["vcc_min"], min(p["vcc_max"], 30e-6 * rload + p["headroom"]))
 
 
-def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
+def code_bits(code):
+    """TRIM4..TRIM0 of a code, MSB first."""
+    if not 0 <= int(code) <= 31:
+        raise ValueError(f"trim code {code} outside 0..31")
+    return [(int(code) >> k) & 1 for k in (4, 3, 2, 1, 0)]
+
+
+def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, trig=None, save="i(vsense)"):
     """A whole-macro deck: the corner's header and leaves, the top, the host, a resistive load."""
     with open(os.path.join(ROOT, "spice", "tatsi_top.spice")) as f:
         top = f.read()
     with open(os.path.join(ROOT, "benches", "host.inc")) as f:
         host = f.read()
-    lines = [
-        f"* {title}",
-        f".include {env('SIGNOFF_HEADER')}",
-    ]
+    trig = trig or f"pwl(0 0 {T_TRIG:.6g} 0 {T_TRIG + 1e-9:.6g} {{vhost}})"
+    lines = [f"* {title}", f".include {env('SIGNOFF_HEADER')}"]
     if temp is not None:
         lines.append(f".temp {temp}")    # the production trim's own temperature, after the header
     lines += [
@@ -76,18 +74,16 @@ def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
         top,
         f".param trimcode = {code}",
         f".param vhost = {vdd}",
-        f".param rload = {rload}",
         f"vdd vdd 0 {vdd}",
         f"vcc vcc 0 {vcc}",
-        "vtrig trigs 0 pwl(0 0 1.03u 0 1.031u {vhost})",
+        f"vtrig trigs 0 {trig}",
         host,
         "vsense elec el 0",
-        "rload el 0 {rload}",
-        ".options chgtol=1e-16",
+        f"rload el 0 {rload}",
         ".control",
         f"save {save}",
         ".endc",
-        f".tran 1n {tstop} 0 2n",
+        f".tran 1n {tstop:.6g} 0 5n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -100,16 +96,21 @@ def mean_current(s, window):
 
 
 def production_trim(p):
-    """Successive approximation at 27 C, VDD 1.8 V, 50 kOhm; returns the code and the log."""
+    """Successive approximation at 27 C, VDD 1.8 V, 50 kOhm, in one transient.
+
+    Returns the code and the log [(code, uA)]."""
     vcc = bench_vcc(TRIM_RLOAD, p)
-    text = deck("production trim: 27 C, VDD 1.8 V, 50 kOhm", 1.8, vcc, TRIM_RLOAD,
-                f"{TRIM_WINDOW[1]:.4g}", temp=27)
+    tstop = TRIM_FIRST + 8 * (TRIM_SETTLE + TRIM_WINDOW)
+    text = deck("production trim: 27 C, VDD 1.8 V, 50 kOhm", 1.8, vcc, TRIM_RLOAD, tstop, temp=27)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
+        t_end = [TRIM_FIRST - TRIM_SETTLE - TRIM_WINDOW]
+
         def measure_code(code):
-            s.cmd(f"alterparam trimcode = {code}")
-            s.cmd("reset")
-            s.run()
-            return mean_current(s, TRIM_WINDOW)
+            for name, bit in zip(("vt4", "vt3", "vt2", "vt1", "vt0"), code_bits(code)):
+                s.cmd(f"alter {name} dc = {1.8 * bit}")
+            t_end[0] = max(t_end[0] + TRIM_SETTLE + TRIM_WINDOW, TRIM_FIRST)
+            s.advance(t_end[0])
+            return mean_current(s, (t_end[0] - TRIM_WINDOW, t_end[0]))
         result = trim.search(measure_code, target_ua=TARGET_UA, bits=5)
     return result.code, list(result.measurements.items())
 
@@ -120,11 +121,11 @@ def figures_trim(p, code):
              ("imean_vcc5_ua", 20e3, 5.0)]
     out = []
     text = deck(f"trimmed code {code} at the corner", p["vdd"], loads[0][2], loads[0][1],
-                f"{MEAS_WINDOW[1]:.4g}", code=code)
+                MEAS_WINDOW[1], code=code)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
         for name, r, vcc in loads:
-            s.cmd(f"alterparam rload = {r}")
-            s.cmd("reset")                       # reset undoes an alter: alter after it
+            s.cmd("reset")
+            s.cmd(f"alter rload = {r}")
             s.cmd(f"alter vcc dc = {vcc}")
             s.run()
             out.append((name, mean_current(s, MEAS_WINDOW)))
@@ -137,50 +138,98 @@ def expected_code(rload):
     return sum(1 for k in range(1, 8) if elec > 0.6 + 0.3 * k)
 
 
-def figures_adaptor(p, code):
-    taps = [f"v(xtop.tap{k})" for k in range(1, 8)]
-    ts = [f"v(t{k})" for k in range(1, 8)]
-    save = " ".join(["v(xtop.strb)", "v(xtop.vfb)", "v(elec)"] + taps + ts)
-    tstop = T_TRIG + 5.9e-6
-    r0 = ADAPTOR_LOADS[0]
-    text = deck(f"adaptor at code {code}", p["vdd"], bench_vcc(r0, p), r0, f"{tstop:.4g}",
-                code=code, save=save)
-    errors, margin, ratio_err = 0, np.inf, 0.0
-    with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
-        for r in ADAPTOR_LOADS:
-            s.cmd(f"alterparam rload = {r}")
-            s.cmd("reset")
-            s.cmd(f"alter vcc dc = {bench_vcc(r, p)}")
-            s.run()
-            t = s.vector("time")
-            strb = s.vector("v(xtop.strb)")
-            t_s = first_rise(t, strb, 0.5 * p["vdd"])
-            vfb = float(np.interp(t_s, t, s.vector("v(xtop.vfb)")))
-            elec = float(np.interp(t_s, t, s.vector("v(elec)")))
-            tapv = [float(np.interp(t_s, t, s.vector(n))) for n in taps]
-            got = sum(1 for n in ts if s.vector(n)[-1] > 0.5 * p["vdd"])
-            errors += int(got != expected_code(r))
-            margin = min(margin, min(abs(vfb - v) for v in tapv))
-            ratio_err = max(ratio_err, abs(3 * vfb / elec - 1) * 100)
-            print(f"load {r / 1e3:g} kOhm: code {got}, expected {expected_code(r)}, "
-                  f"VFB {vfb:.4f} V, ELEC {elec:.4f} V", file=sys.stderr)
-    return errors, margin * 1e3, ratio_err
+def first_rise(t, v, level, after=-np.inf):
+    """Time of the first upward crossing of `level` after `after`, interpolated.
 
-
-def first_rise(t, v, level):
-    """Time of the first upward crossing of `level`, interpolated between samples.
-
-    Raises ValueError where v never crosses upward (a strobe that did not come).
+    Raises ValueError where v never crosses upward there (a strobe that did not come).
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.size < 2 or t.size != v.size or not np.all(np.isfinite(v)):
         raise ValueError("first_rise: no usable samples")
-    up = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    up = np.nonzero((v[:-1] < level) & (v[1:] >= level) & (t[1:] > after))[0]
     if up.size == 0:
         raise ValueError(f"first_rise: never rises through {level}")
     k = up[0]
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def decision_margin(t, hp, hn, o1, o2, t_strobe, expect, vdd):
+    """Worst signed input margin of one comparator from its strobe to its decision.
+
+    margin = min over [t_strobe, t_dec] of s (HP - HN), s = +1 where the comparator must decide
+    1 (INP > INN) and -1 where it must decide 0; t_dec is the first time after t_strobe at which
+    |O1 - O2| reaches VDD / 2. Negative means the inputs stood the wrong way. Raises ValueError
+    where the comparator does not decide.
+    """
+    t = np.asarray(t, dtype=float)
+    d = np.abs(np.asarray(o1, dtype=float) - np.asarray(o2, dtype=float))
+    t_dec = first_rise(t, d, 0.5 * vdd, after=t_strobe)
+    s = 1.0 if expect else -1.0
+    diff = s * (np.asarray(hp, dtype=float) - np.asarray(hn, dtype=float))
+    m = (t >= t_strobe) & (t <= t_dec)
+    ends = np.interp([t_strobe, t_dec], t, diff)
+    return float(min(np.min(diff[m]) if m.any() else np.inf, *ends))
+
+
+def adaptor_trig():
+    """TRIG for eight pulses, one a load: rises at T_TRIG + k PULSE_EVERY, PULSE_HIGH long."""
+    pts = ["0 0"]
+    for k in range(len(ADAPTOR_LOADS)):
+        a = T_TRIG + k * PULSE_EVERY
+        b = a + PULSE_HIGH
+        pts += [f"{a:.6g} 0", f"{a + 1e-9:.6g} {{vhost}}", f"{b:.6g} {{vhost}}", f"{b + 1e-9:.6g} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def figures_adaptor(p, code):
+    """The eight loads as eight pulses of one transient at the corner; returns the figures."""
+    vdd = p["vdd"]
+    cmp_nodes = [f"v(xtop.xcmp{k}.{n})" for k in range(1, 8) for n in ("hp", "hn", "o1", "o2")]
+    save = " ".join(["i(vsense)", "v(xtop.strb)", "v(xtop.smp)", "v(xtop.vfb)", "v(elec)",
+                     "v(xtop.st1)"] + cmp_nodes + [f"v(t{k})" for k in range(1, 8)])
+    tstop = T_TRIG + len(ADAPTOR_LOADS) * PULSE_EVERY
+    r0 = ADAPTOR_LOADS[0]
+    text = deck(f"adaptor at code {code}", vdd, bench_vcc(r0, p), r0, tstop, code=code,
+                trig=adaptor_trig(), save=save)
+    errors, margin, ratio_err, currents = 0, np.inf, 0.0, []
+    with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
+        for k, r in enumerate(ADAPTOR_LOADS):
+            t_on = T_TRIG + k * PULSE_EVERY
+            if k:
+                # between pulses, ELEC grounded: the next load and its VCC
+                s.cmd(f"alter rload = {r}")
+                s.cmd(f"alter vcc dc = {bench_vcc(r, p)}")
+            s.advance(t_on + PULSE_EVERY - 0.2e-6)
+            t = s.vector("time")
+            t_smp = first_fall(t, s.vector("v(xtop.smp)"), 0.5 * vdd, after=t_on)
+            t_s = first_rise(t, s.vector("v(xtop.strb)"), 0.5 * vdd, after=t_on)
+            vfb = float(np.interp(t_smp, t, s.vector("v(xtop.vfb)")))
+            elec = float(np.interp(t_smp, t, s.vector("v(elec)")))
+            exp = expected_code(r)
+            for j in range(1, 8):
+                v = {n: s.vector(f"v(xtop.xcmp{j}.{n})") for n in ("hp", "hn", "o1", "o2")}
+                margin = min(margin, decision_margin(t, v["hp"], v["hn"], v["o1"], v["o2"],
+                                                     t_s, j <= exp, vdd))
+            t_read = t_on + PULSE_EVERY - 0.3e-6
+            got = sum(1 for j in range(1, 8)
+                      if np.interp(t_read, t, s.vector(f"v(t{j})")) > 0.5 * vdd)
+            errors += int(got != exp)
+            ratio_err = max(ratio_err, abs(3 * vfb / elec - 1) * 100)
+            # pulse mean of the trimmed current over whole periods, settled, up to TRIG's fall
+            n = int((PULSE_HIGH - PULSE_MEAN_FROM) / PERIOD)
+            a = t_on + PULSE_MEAN_FROM
+            currents.append(measure.pulse_mean(t, s.vector("i(vsense)"), a, a + n * PERIOD) * 1e6)
+            print(f"load {r / 1e3:g} kOhm: code {got}, expected {exp}, VFB {vfb:.4f} V, "
+                  f"ELEC {elec:.4f} V, {currents[-1]:.4f} uA", file=sys.stderr)
+    err = max(abs(i - TARGET_UA) / TARGET_UA * 100 for i in currents)
+    return {"code_errors": errors, "margin_mv": margin * 1e3, "ratio_err_pct": ratio_err,
+            "imean_min_ua": min(currents), "imean_max_ua": max(currents), "imean_err_pct": err}
+
+
+def first_fall(t, v, level, after=-np.inf):
+    """Time of the first downward crossing of `level` after `after` (see first_rise)."""
+    return first_rise(t, -np.asarray(v, dtype=float), -level, after)
 
 
 def main(argv):
@@ -199,10 +248,8 @@ def main(argv):
         err = max(abs(i - TARGET_UA) / TARGET_UA * 100 for _, i in figs)
         print(f"err_pct = {err:.6g}")
     else:
-        errors, margin, ratio_err = figures_adaptor(p, code)
-        print(f"code_errors = {errors}")
-        print(f"margin_mv = {margin:.6g}")
-        print(f"ratio_err_pct = {ratio_err:.6g}")
+        for name, v in figures_adaptor(p, code).items():
+            print(f"{name} = {v:.6g}")
     return 0
 
 

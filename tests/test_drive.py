@@ -81,3 +81,54 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
         drive.read_wrdata(str(tmp_path / "none.txt"), ["a"])
+
+
+def _drive_file(tmp_path, strobe_at=9.15e-6, low_turn=15.1e-6, strobe_ua=33.0):
+    """A drive.txt with known answers: turns of 200 ns from 5.1 us (ST1, ST2, ST1, ...), 30 uA
+    but 33 uA in the strobe's turn and 28.5 uA in the turn from low_turn; supplies with known
+    currents and ELEC at 0 V, so that the load takes no power."""
+    t = np.arange(0, 25.03e-6 + 1e-13, 1e-9)
+    k = np.floor((t - 5.1e-6 + 1e-13) / 200e-9)
+    on = t >= 5.1e-6 - 1e-13
+    st1 = np.where(on & (k % 2 == 0), 1.8, 0.0)
+    st2 = np.where(on & (k % 2 == 1), 1.8, 0.0)
+    i = np.full_like(t, 30e-6)
+    ks = np.floor((strobe_at - 5.1e-6) / 200e-9)
+    kl = np.floor((low_turn - 5.1e-6 + 1e-13) / 200e-9)
+    i[on & (k == ks)] = strobe_ua * 1e-6
+    i[on & (k == kl)] = 28.5e-6
+    strb = np.where((t >= strobe_at) & (t < strobe_at + 100e-9), 1.8, 0.0)
+    cols = {"ielec": i, "ivcc": np.full_like(t, 10e-6), "ivdd": np.full_like(t, 5e-6),
+            "v(elec)": np.zeros_like(t), "vbp": np.full_like(t, 3.7), "vcasc": np.full_like(t, 3.0),
+            "v(vcc)": np.full_like(t, 5.0), "v(vdd)": np.full_like(t, 1.8),
+            "vc1": np.zeros_like(t), "vc2": np.zeros_like(t), "st1": st1, "st2": st2,
+            "strb": strb, "pref": np.full_like(t, 1.8e-6), "prefl": np.full_like(t, 4e-6)}
+    names = list(cols)
+    data = np.column_stack([t] + [cols[n] for n in names])
+    p = tmp_path / "drive.txt"
+    np.savetxt(p, data, header=" ".join(["time"] + names), comments="")
+    return str(p)
+
+
+def test_figures_known_drive(tmp_path):
+    f = drive.figures(_drive_file(tmp_path))
+    # turns from 5.1 to 24.9 us (99 turns, the last edge at 24.9 us): one at 33, one at 28.5
+    ip = (97 * 30 + 33 + 28.5) / 99
+    assert f["halfdev_pct"] == pytest.approx(100 * (33 - ip) / ip, abs=0.02)
+    assert f["strobe_halfdev_pct"] == pytest.approx(100 * (33 - ip) / ip, abs=0.02)
+    # VCC 50 uW + VDD 9 uW + IREF 1.8 uW + VREFL 4 uW, no load power
+    assert f["overhead_uw"] == pytest.approx(64.8, rel=1e-6)
+
+
+def test_figures_strobe_half_is_the_strobes_own(tmp_path):
+    # strobe's turn 31 uA, a 28.5 uA turn elsewhere is the worst; then the two swapped in time
+    ip = (97 * 30 + 31 + 28.5) / 99
+    for strobe_at, low in ((9.15e-6, 15.1e-6), (15.15e-6, 9.1e-6)):
+        f = drive.figures(_drive_file(tmp_path, strobe_at, low, strobe_ua=31.0))
+        assert f["strobe_halfdev_pct"] == pytest.approx(100 * (31 - ip) / ip, abs=0.02)
+        assert f["halfdev_pct"] == pytest.approx(100 * (ip - 28.5) / ip, abs=0.02)
+
+
+def test_figures_need_one_strobe(tmp_path):
+    with pytest.raises(ValueError):
+        drive.figures(_drive_file(tmp_path, strobe_at=30e-6))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from tatsi.measure import half_period_dev_pct, pulse_mean, settle_err_pct
+from tatsi.measure import half_period_dev_pct, halves_at_edges, pulse_mean, settle_err_pct
 
 HP = 200e-9
 
@@ -17,7 +17,7 @@ def halves(values, edge=1e-15):
     return np.array(t), np.array(i, dtype=float)
 
 
-# ---- pulse_mean ---------------------------------------------------------------------------
+# pulse_mean
 
 def test_pulse_mean_constant_and_ramp():
     t = np.linspace(0, 10e-6, 1001)
@@ -55,7 +55,7 @@ def test_pulse_mean_bad_window_raises(t0, t1):
         pulse_mean([0, 1, 2], [1, 1, 1], t0, t1)
 
 
-# ---- half_period_dev_pct -------------------------------------------------------------------
+# half_period_dev_pct
 
 def test_half_period_alternating():
     t, i = halves([31, 29] * 5)
@@ -97,7 +97,7 @@ def test_half_period_bad_input_raises():
         half_period_dev_pct(None, i, 0, 2 * HP)
 
 
-# ---- settle_err_pct ------------------------------------------------------------------------
+# settle_err_pct
 
 def test_settle_known_error():
     # trigger at 1 us; 27 until 3.2 us, then 30: the window [3.0, 3.4] us averages 28.5 -> 5%
@@ -124,3 +124,47 @@ def test_settle_bad_input_raises():
                  (t, np.where(t > 1e-6, np.nan, 30.0), 0, 30.0), (t[:0], i[:0], 0, 30.0)]:
         with pytest.raises(ValueError):
             settle_err_pct(*args)
+
+
+# halves_at_edges
+
+def turns_at(edges, values):
+    """A current that holds values[k] from edges[k] to edges[k + 1], with 1 fs steps."""
+    t, i = [], []
+    for k, v in enumerate(values):
+        a, b = edges[k], edges[k + 1]
+        t += [a + (1e-15 if k else 0.0), 0.5 * (a + b), b]
+        i += [v, v, v]
+    return np.array(t), np.array(i, dtype=float)
+
+
+def test_halves_at_edges_known_turns_of_unequal_length():
+    e = [0, 190e-9, 400e-9, 610e-9]
+    t, i = turns_at(e, [33, 27, 30])
+    ip, means = halves_at_edges(t, i, e)
+    assert means == pytest.approx([33, 27, 30], rel=1e-9)
+    assert ip == pytest.approx((33 * 190 + 27 * 210 + 30 * 210) / 610, rel=1e-9)
+
+
+def test_halves_at_edges_cut_at_other_times_mix_two_sources():
+    # the sources alternate 33 / 27; windows 50 ns late see 3/4 + 1/4 of two turns
+    e = [k * HP for k in range(7)]
+    t, i = turns_at(e, [33, 27] * 3)
+    _, good = halves_at_edges(t, i, e[:-1])
+    _, late = halves_at_edges(t, i, [x + 50e-9 for x in e[:-2]])
+    assert max(good) == pytest.approx(33, rel=1e-9)
+    assert max(late) == pytest.approx(31.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    [0.0],                                  # one edge, no turn
+    [0, 200e-9, 150e-9, 400e-9],            # not increasing
+    [0, 200e-9, 600e-9, 800e-9],            # a missing edge: one turn twice as long
+    [0, 200e-9, 260e-9, 400e-9, 600e-9],    # an extra edge
+    [0, np.nan, 400e-9],
+    None,
+])
+def test_halves_at_edges_refuses_bad_edges(edges):
+    t, i = halves([30] * 4)
+    with pytest.raises(ValueError):
+        halves_at_edges(t, i, edges)

@@ -38,3 +38,71 @@ def test_bench_vcc_rule():
     assert tester.bench_vcc(20e3, p) == pytest.approx(2.6)
     assert tester.bench_vcc(100e3, p) == pytest.approx(5.0)
     assert tester.bench_vcc(10e3, p) == pytest.approx(2.5)
+
+
+def _decision(d_before, d_kick, t_dec=30.0):
+    """HP - HN of d_before until the strobe at 10, d_kick from 12 on; O1 - O2 opens at t_dec."""
+    t = np.arange(0.0, 60.0, 0.5)
+    diff = np.where(t < 12, d_before, d_kick)
+    o1 = np.where(t < t_dec, 0.0, 1.8)
+    return t, diff, np.zeros_like(t), o1, np.zeros_like(t)
+
+
+def test_margin_is_the_worst_from_strobe_to_decision():
+    # a +40 mV input kicked to +15 mV before the decision: the margin is 15, not 40
+    t, hp, hn, o1, o2 = _decision(0.040, 0.015)
+    assert tester.decision_margin(t, hp, hn, o1, o2, 10.0, True, 1.8) == pytest.approx(0.015)
+    # and the other way round: kicked up, the value at the strobe is the worst
+    t, hp, hn, o1, o2 = _decision(0.015, 0.040)
+    assert tester.decision_margin(t, hp, hn, o1, o2, 10.0, True, 1.8) == pytest.approx(0.015)
+
+
+def test_margin_is_signed_by_the_expected_decision():
+    t, hp, hn, o1, o2 = _decision(-0.030, -0.030)
+    assert tester.decision_margin(t, hp, hn, o1, o2, 10.0, False, 1.8) == pytest.approx(0.030)
+    assert tester.decision_margin(t, hp, hn, o1, o2, 10.0, True, 1.8) == pytest.approx(-0.030)
+
+
+def test_margin_ignores_what_comes_after_the_decision():
+    t, hp, hn, o1, o2 = _decision(0.040, 0.040, t_dec=20.0)
+    hp = np.where(t > 25, -0.5, hp)      # the reset's kick, after the decision
+    assert tester.decision_margin(t, hp, hn, o1, o2, 10.0, True, 1.8) == pytest.approx(0.040)
+
+
+def test_margin_fails_without_a_decision():
+    t, hp, hn, o1, o2 = _decision(0.040, 0.040, t_dec=100.0)
+    with pytest.raises(ValueError):
+        tester.decision_margin(t, hp, hn, o1, o2, 10.0, True, 1.8)
+
+
+def test_first_fall_after_a_time():
+    t = np.arange(10.0)
+    v = np.array([1, 0, 1, 1, 1, 0, 0, 1, 0, 0], dtype=float)
+    assert tester.first_fall(t, v, 0.5) == pytest.approx(0.5)
+    assert tester.first_fall(t, v, 0.5, after=2.0) == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("code,bits", [(0, [0, 0, 0, 0, 0]), (16, [1, 0, 0, 0, 0]),
+                                       (1, [0, 0, 0, 0, 1]), (22, [1, 0, 1, 1, 0]),
+                                       (31, [1, 1, 1, 1, 1])])
+def test_code_bits_msb_first(code, bits):
+    assert tester.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_bits_refuses_codes_out_of_range(code):
+    with pytest.raises(ValueError):
+        tester.code_bits(code)
+
+
+def test_adaptor_trig_gives_one_pulse_a_load_before_the_next_load_is_set():
+    pwl = tester.adaptor_trig()
+    vals = pwl[4:-1].split()
+    times = [float(x) for x in vals[0::2]]
+    assert times == sorted(times)
+    rises = times[2::4]
+    assert len(rises) == len(tester.ADAPTOR_LOADS)
+    assert rises[0] == pytest.approx(tester.T_TRIG + 1e-9)
+    assert np.diff(rises) == pytest.approx([tester.PULSE_EVERY] * 7)
+    # the strobe comes about 5 us after TRIG: each pulse lasts past it, and ends before the next
+    assert 5.0e-6 < tester.PULSE_HIGH < tester.PULSE_EVERY - 1e-6

@@ -70,12 +70,12 @@ decks side by side: about 5.7 to 7 s a simulated microsecond, against the 2 s bu
 half-period deviation 1.7%, settling 0.006%, overhead 89.5 uW, bias excursion 4.8 mV, residual
 6.4 mV:
 
-![drive at typical](docs/drive_typical.png)
+![drive at typical](doc/drive_typical.png)
 
 ## Use
 
     make          # netlists, then the whole driver at typical into 50 kOhm: its figures,
-                  # and docs/drive_typical.png (electrode current, both capacitor voltages)
+                  # and doc/drive_typical.png (electrode current, both capacitor voltages)
     make test     # pytest, then `signoff run` on each configuration in signoff/
 
 Both install the Python packages they use (requirements.txt). The project needs these tools

@@ -1,17 +1,24 @@
 # Startup bench: ngspice gives up at ff_hot
 
-**Seen.** Row `startup_charge` (bench startup, three macros: VCC first, VDD first, RST_N held
-low with a trigger) has no value at ff_hot: ngspice stops with "timestep too small" in case c,
-at 68 ns with both supplies stepped at time 0 (trouble at the sense source of ELEC), and at 140 ns
-after the supplies were given a 2 us ramp (trouble at the VCC source). tt and ss_cold run:
-0.93 pC and 0.97 pC, the VCC-first case being the largest, against 1 pC.
+**Seen.** Row `startup_charge` had no value at ff_hot: ngspice stopped with "timestep too small".
+With the three power-up cases in one deck (three macros) it stopped at 68 ns (supplies stepped) or
+140 ns (supplies ramped over 2 us), blaming case c's VCC source. tt (0.93 pC) and ss_cold
+(0.97 pC) ran.
 
-Before that, case b (VDD first) stopped at 3 us at tt: the bench's ideal 1 uA reference drove the
-IREF node while the cascode above the reference diode was still off. The bench's reference now
-rises with VDD and is clamped a diode above it, as a host's bias generator would be.
+**Split.** The bench now runs one case a deck (`at = {scase = [1, 2, 3]}`): at ff_hot, case 2 (VDD
+first, 0.086 pC) and case 3 (reset held low, 0.40 pC) run through; case 1 (VCC ramping, VDD still
+0 V) still stops at 124-129 ns, VCC at about 0.13 V (`signoff sim signoff/tatsi.toml startup
+--corner ff_hot`, schematic, before the phase and comparator rework).
 
-**Cause.** Not found yet for ff_hot; the failure is in the solver during the supply ramp, not a
-figure of the circuit.
+**Tried on case 1** (2 us scratch copies of the generated deck, plain ngspice with signoff's
+start-up file): the TRIM4 input tied to VDD through 1 kOhm instead of a fixed 1.98 V source (kept:
+a host's trim pin cannot sit above its unpowered VDD); 1 or 100 Ohm and 1 nF on the supplies;
+`gmin=1e-11`; `rshunt=1e12` (moves the stop to 504 ns); `abstol=1e-10`; the sparse solver instead
+of KLU; the default chgtol: every one still stops between 124 and 504 ns. Gear integration and
+`rshunt=1e10` ran for more than 200 s on 2 us without finishing. Leaving tatsi_out or tatsi_iref
+out of the macro lets the run finish; leaving out the comparators, the level shifters, the divider
+and ladder does not. So the trouble sits in the mirror path between the two (IOUT, VBP, VCASC)
+while VCC is a fraction of a volt and VDD is 0: every device there is in deep subthreshold at
+70 C.
 
-**Fix.** Open; the row stays pending. Candidates: start case c from a converged operating point
-with the supplies up (no ramp in that case), or give the ramp a rounded start.
+**Fix.** Open: the row stays pending at ff_hot for case 1 until the mirror path converges there.
