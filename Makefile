@@ -3,6 +3,7 @@
 #                 docs/drive_typical.png (electrode current and both blocking-capacitor voltages)
 #   make test     pytest, then `signoff run` on each configuration in signoff/
 #   make netlist  xschem leaves into build/netlist/
+#   make layout   tatsi_out drawn by Magic into build/layout/tatsi_out.gds, and its PNG
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_50000.0
 
-.PHONY: all deps netlist typical test pytest signoff clean
+.PHONY: all deps netlist layout typical test pytest signoff clean
 
 all: typical
 
@@ -28,6 +29,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 
 netlist: $(NETLISTS)
+
+# The drawn output stage: Magic in batch with the kit's generators, then a small PNG by KLayout.
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+build/layout/tatsi_out.gds: layout/tatsi_out.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tatsi_out.tcl </dev/null
+	test -s $@
+
+doc/tatsi_out_layout.png: build/layout/tatsi_out.gds layout/tatsi_out_png.py
+	@mkdir -p doc
+	klayout -b -r layout/tatsi_out_png.py -rd gds=$< -rd png=$@
+
+layout: build/layout/tatsi_out.gds doc/tatsi_out_layout.png
 
 typical: deps netlist
 	signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at rload=50e3 --at cseries_uf=0

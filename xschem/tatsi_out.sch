@@ -44,11 +44,11 @@ C {ipin.sym} -200 -220 0 0 {name=p13 lab=IDLE}
 C {iopin.sym} -200 -180 0 0 {name=p14 lab=ELEC}
 T {Bias branch (3 uA) and cascode bias (2 uA)} 0 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -600 0 0 {name=MP0
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -74,11 +74,11 @@ C {lab_pin.sym} 40 -450 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 -450 0 1 {name=l22 sig_type=std_logic lab=VCC}
 T {always on: 1/10 of MSk, so the unit sees MSk's drop} 130 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -300 0 0 {name=MC0
-L=1
-W=10
+L=2
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -103,21 +103,51 @@ C {lab_pin.sym} 80 -70 0 1 {name=l28 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 40 -100 0 0 {name=l29 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 80 -100 0 1 {name=l30 sig_type=std_logic lab=VCC}
 T {VCASC diode at 2 uA: Vsg(MB) = Vsg(MC) + ~0.3 V, so Vds(MP) ~0.3 V} 130 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7 L=28.7 MF=2 spiceprefix=X}
 C {lab_pin.sym} 60 70 0 1 {name=l31 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 60 130 0 1 {name=l32 sig_type=std_logic lab=VCC}
 T {4 pF MIM on VBP: keeps the bias line still at each handover} 100 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=2 spiceprefix=X}
 C {lab_pin.sym} 60 220 0 1 {name=l33 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=VCC}
 T {4 pF MIM on VCASC (>= 2 pF asked)} 100 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -600 0 0 {name=MPD
+L=4
+W=20
+nf=1
+mult=2
+ad=5.8 as=5.8 pd=40.58 ps=40.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -630 0 1 {name=l117 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 380 -570 0 1 {name=l118 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 -600 0 0 {name=l119 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 380 -600 0 1 {name=l120 sig_type=std_logic lab=VCC}
+T {dummies at both ends of the mirror array (off); they load VBP as the units do} 360 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -300 0 0 {name=MCD
+L=2
+W=20
+nf=1
+mult=2
+ad=5.8 as=5.8 pd=40.58 ps=40.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -330 0 1 {name=l121 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 380 -270 0 1 {name=l122 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 -300 0 0 {name=l123 sig_type=std_logic lab=IBC}
+C {lab_pin.sym} 380 -300 0 1 {name=l124 sig_type=std_logic lab=VCC}
+T {dummies at both ends of the cascode array (off)} 360 -380 0 0 0.25 0.25 {}
 T {Half 1} 640 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -600 0 0 {name=MP1
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=10
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -143,11 +173,11 @@ C {lab_pin.sym} 680 -450 0 0 {name=l41 sig_type=std_logic lab=ST1B}
 C {lab_pin.sym} 720 -450 0 1 {name=l42 sig_type=std_logic lab=VCC}
 T {series switch: Vsg >= 2.2 V, drop ~20 mV at 30 uA} 770 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -300 0 0 {name=MC1
-L=1
-W=10
+L=2
+W=20
 nf=1
 mult=10
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -157,7 +187,7 @@ C {lab_pin.sym} 720 -270 0 1 {name=l44 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 680 -300 0 0 {name=l45 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 720 -300 0 1 {name=l46 sig_type=std_logic lab=VCC}
 T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 770 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=35.2 L=35.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l47 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 700 -70 0 1 {name=l48 sig_type=std_logic lab=B1}
 T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 740 -120 0 0 0.25 0.25 {}
@@ -236,21 +266,13 @@ C {lab_pin.sym} 720 530 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 500 0 0 {name=l67 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 720 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {park: Bk to VSS while idle (tiny: only holds Bk)} 770 480 0 0 0.25 0.25 {}
-C {capa.sym} 1100 -100 0 0 {name=Cw_A1 value=50f}
-C {lab_pin.sym} 1100 -130 0 1 {name=l69 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1100 -70 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {estimated wire load: cascode array to Ck} 1140 -120 0 0 0.25 0.25 {}
-C {capa.sym} 1100 500 0 0 {name=Cw_B1 value=50f}
-C {lab_pin.sym} 1100 470 0 1 {name=l71 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1100 530 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {estimated wire load: Ck to SO/SD} 1140 480 0 0 0.25 0.25 {}
 T {Half 2} 1440 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MP2
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=10
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -276,11 +298,11 @@ C {lab_pin.sym} 1480 -450 0 0 {name=l79 sig_type=std_logic lab=ST2B}
 C {lab_pin.sym} 1520 -450 0 1 {name=l80 sig_type=std_logic lab=VCC}
 T {series switch: Vsg >= 2.2 V, drop ~20 mV at 30 uA} 1570 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MC2
-L=1
-W=10
+L=2
+W=20
 nf=1
 mult=10
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -290,7 +312,7 @@ C {lab_pin.sym} 1520 -270 0 1 {name=l82 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1480 -300 0 0 {name=l83 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 1520 -300 0 1 {name=l84 sig_type=std_logic lab=VCC}
 T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 1570 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 1 {name=l85 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1500 -70 0 1 {name=l86 sig_type=std_logic lab=B2}
 T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 1540 -120 0 0 0.25 0.25 {}
@@ -369,14 +391,6 @@ C {lab_pin.sym} 1520 530 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 500 0 0 {name=l105 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 1520 500 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {park: Bk to VSS while idle (tiny: only holds Bk)} 1570 480 0 0 0.25 0.25 {}
-C {capa.sym} 1900 -100 0 0 {name=Cw_A2 value=50f}
-C {lab_pin.sym} 1900 -130 0 1 {name=l107 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1900 -70 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire load: cascode array to Ck} 1940 -120 0 0 0.25 0.25 {}
-C {capa.sym} 1900 500 0 0 {name=Cw_B2 value=50f}
-C {lab_pin.sym} 1900 470 0 1 {name=l109 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1900 530 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {estimated wire load: Ck to SO/SD} 1940 480 0 0 0.25 0.25 {}
 T {Electrode node} 2300 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -600 0 0 {name=MGND
 L=0.5
@@ -393,7 +407,3 @@ C {lab_pin.sym} 2380 -570 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2340 -600 0 0 {name=l113 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 2380 -600 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {ELEC ground switch: holds ELEC at VSS between pulses (R2)} 2430 -620 0 0 0.25 0.25 {}
-C {capa.sym} 2360 -400 0 0 {name=Cw_ELEC value=200f}
-C {lab_pin.sym} 2360 -430 0 1 {name=l115 sig_type=std_logic lab=ELEC}
-C {lab_pin.sym} 2360 -370 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {estimated wire load: ELEC to the macro pin} 2400 -420 0 0 0.25 0.25 {}
