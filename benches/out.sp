@@ -4,11 +4,12 @@
 * through 100 Ohm. Phase timing: at each rising CLK edge the arriving half's DS falls first,
 * ST of the leaving half falls and ST of the arriving half rises 3 ns later, DS of the leaving
 * half rises 1 ns after that; nothing moves at the mid-phase edges. Half 1 starts at 1 us.
-* Figures over the 20 us window 4..24 us.
+* Figures over the 20 us window 4..24 us; ELEC loaded by the divider as in the macro.
 
 .param rload = 20e3
 .param iin_ua = 3.0
-.param vccv = {min(vcc_max, 30e-6*rload + headroom)}
+.param hr = {headroom}
+.param vccv = {min(vcc_max, 30e-6*rload + hr)}
 
 * supplies and reference
 vcc vcc 0 {vccv}
@@ -35,10 +36,17 @@ rds2 ds2s ds2 100
 rds2b ds2bs ds2b 100
 ridle idles idle 100
 
-* device and electrode
+* device, electrode, and the next stage on ELEC: tatsi_cdiv's MIM (Ctop 3 pF to VFB, Cbot about
+* 6 pF to VSS, its last unit standing for the comparator gates; RST open during a pulse)
 xout vcc 0 iin ibc st1 st1b ds1 ds1b st2 st2b ds2 ds2b idle elec tatsi_out
 vsense elec el 0
 rload el 0 {rload}
+xct1 elec vfb sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xct2 elec vfb sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xcb1 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xcb2 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xcb3 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xcb4 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 
 .tran 1n 24u 0 2n
 .control

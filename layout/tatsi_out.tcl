@@ -77,7 +77,7 @@ proc place {c name x y} {
 
 # the parts (sizes as in xschem/tatsi_out.sch)
 set pm  [gen pfet_g5v0d10v5 w 20 l 4 nf 1 guard 1 botc 0]
-set pc  [gen pfet_g5v0d10v5 w 20 l 2 nf 1 guard 1 botc 0]
+set pc  [gen pfet_g5v0d10v5 w 10 l 1 nf 1 guard 1 botc 0]
 set ps  [gen pfet_g5v0d10v5 w 20 l 0.5 nf 1 guard 1 botc 0]
 set ps0 [gen pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 1 botc 0]
 set pb  [gen pfet_g5v0d10v5 w 1 l 4 nf 1 guard 1 botc 0]
@@ -86,7 +86,8 @@ set nsd [gen nfet_g5v0d10v5 w 20 l 0.5 nf 1 guard 1 botc 0]
 set nso [gen nfet_g5v0d10v5 w 4 l 0.5 nf 1 guard 1 botc 0]
 set npk [gen nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 1 botc 0]
 set cb  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 3 ny 2]
-set cv  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 2 ny 1]
+set cvb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 3 ny 2]
+set cvc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 2 ny 2]
 
 # a terminal of an instance at (x,y): S or D stripe x, its y span; gate pad; ring side x
 proc tx {c x t} { global G; if {$t eq "S"} { return [expr {$x + $G($c,sx)}] } else { return [expr {$x - $G($c,sx)}] } }
@@ -123,7 +124,7 @@ set ycap 72.0           ;# centre of C1 and C2
 set ysw 19.5            ;# switch row
 set ycas 125.0          ;# cascode array
 set ymir 160.0          ;# mirror array
-set ybias 191.0         ;# VBP and VCASC MIM
+set ybias 204.2         ;# VBP and VCASC MIM
 set tw 0.5              ;# m2 track width
 
 # switch row tracks (below the row) and gate tracks (above it)
@@ -365,14 +366,15 @@ hbar m2 $xmtL [expr {$xc + 3}] $mP0 $tw
 hbar m2 $xmtL $xmR $mP1 $tw
 hbar m2 $xmL $xmtR $mP2 $tw
 
-lassign [capinfo $cv] vtops vbots vhalf
-set xv1 [expr {$xc - 34.0}]
-set xv2 [expr {$xc + 34.0}]
+lassign [capinfo $cvb] btops bbots vhalf
+lassign [capinfo $cvc] ctops2 cbots2 vhalf2
+set xv1 [expr {$xc - 3.0 - 47.04}]
+set xv2 [expr {$xc + 3.0 + 31.16}]
 box [um $xv1] [um $ybias] [um $xv1] [um $ybias]
-getcell $cv child 0 0
+getcell $cvb child 0 0
 identify cbp
 box [um $xv2] [um $ybias] [um $xv2] [um $ybias]
-getcell $cv h child 0 0
+getcell $cvc h child 0 0
 identify ccs
 set yT [expr {$ybias - $vhalf - 1.9}]
 set yV [expr {$ybias + $vhalf + 0.95}]
@@ -386,7 +388,7 @@ v2 $xiin $yvbp
 vbar m3 $xibc $yvcs $yT 0.4
 v1 $xibc $yvcs
 v2 $xibc $yvcs
-foreach {xk s xl} [list $xv1 1 $xiin $xv2 -1 $xibc] {
+foreach {xk s xl vtops vbots} [list $xv1 1 $xiin $btops $bbots $xv2 -1 $xibc $ctops2 $cbots2] {
     set xs [list $xl]
     foreach t $vtops {
         set x [expr {$xk + $s*$t}]

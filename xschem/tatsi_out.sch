@@ -74,11 +74,11 @@ C {lab_pin.sym} 40 -450 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 -450 0 1 {name=l22 sig_type=std_logic lab=VCC}
 T {always on: 1/10 of MSk, so the unit sees MSk's drop} 130 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -300 0 0 {name=MC0
-L=2
-W=20
+L=1
+W=10
 nf=1
 mult=1
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=2.9 as=2.9 pd=20.58 ps=20.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -103,11 +103,11 @@ C {lab_pin.sym} 80 -70 0 1 {name=l28 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 40 -100 0 0 {name=l29 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 80 -100 0 1 {name=l30 sig_type=std_logic lab=VCC}
 T {VCASC diode at 2 uA: Vsg(MB) = Vsg(MC) + ~0.3 V, so Vds(MP) ~0.3 V} 130 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7 L=28.7 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 60 70 0 1 {name=l31 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 60 130 0 1 {name=l32 sig_type=std_logic lab=VCC}
 T {4 pF MIM on VBP: keeps the bias line still at each handover} 100 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=4 spiceprefix=X}
 C {lab_pin.sym} 60 220 0 1 {name=l33 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=VCC}
 T {4 pF MIM on VCASC (>= 2 pF asked)} 100 230 0 0 0.25 0.25 {}
@@ -127,11 +127,11 @@ C {lab_pin.sym} 340 -600 0 0 {name=l119 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 380 -600 0 1 {name=l120 sig_type=std_logic lab=VCC}
 T {dummies at both ends of the mirror array (off); they load VBP as the units do} 360 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -300 0 0 {name=MCD
-L=2
-W=20
+L=1
+W=10
 nf=1
 mult=2
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=2.9 as=2.9 pd=20.58 ps=20.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -173,11 +173,11 @@ C {lab_pin.sym} 680 -450 0 0 {name=l41 sig_type=std_logic lab=ST1B}
 C {lab_pin.sym} 720 -450 0 1 {name=l42 sig_type=std_logic lab=VCC}
 T {series switch: Vsg >= 2.2 V, drop ~20 mV at 30 uA} 770 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -300 0 0 {name=MC1
-L=2
-W=20
+L=1
+W=10
 nf=1
 mult=10
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=2.9 as=2.9 pd=20.58 ps=20.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -298,11 +298,11 @@ C {lab_pin.sym} 1480 -450 0 0 {name=l79 sig_type=std_logic lab=ST2B}
 C {lab_pin.sym} 1520 -450 0 1 {name=l80 sig_type=std_logic lab=VCC}
 T {series switch: Vsg >= 2.2 V, drop ~20 mV at 30 uA} 1570 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MC2
-L=2
-W=20
+L=1
+W=10
 nf=1
 mult=10
-ad=5.8 as=5.8 pd=40.58 ps=40.58
+ad=2.9 as=2.9 pd=20.58 ps=20.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
