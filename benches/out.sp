@@ -26,6 +26,7 @@ vds2b ds2bs 0 pulse(0 {vccv} 1200n 2n 2n 202n 400n)
 vst2 st2s 0 pulse(0 {vccv} 1203n 2n 2n 198n 400n)
 vst2b st2bs 0 pulse({vccv} 0 1203n 2n 2n 198n 400n)
 vidle idles 0 pwl(0 {vdd} 700n {vdd} 702n 0)
+vdrst drsts 0 pwl(0 {vdd} 600n {vdd} 602n 0)
 rst1 st1s st1 100
 rst1b st1bs st1b 100
 rds1 ds1s ds1 100
@@ -35,9 +36,11 @@ rst2b st2bs st2b 100
 rds2 ds2s ds2 100
 rds2b ds2bs ds2b 100
 ridle idles idle 100
+rdrst drsts drst 100
 
 * device, electrode, and the next stage on ELEC: tatsi_cdiv's MIM (Ctop 3 pF to VFB, Cbot about
-* 6 pF to VSS, its last unit standing for the comparator gates; RST open during a pulse)
+* 6 pF to VSS, its last unit standing for the comparator gates) and its RST switch, closed until
+* IDLE falls, open during the pulse
 xout vcc 0 iin ibc st1 st1b ds1 ds1b st2 st2b ds2 ds2b idle elec tatsi_out
 vsense elec el 0
 rload el 0 {rload}
@@ -47,6 +50,7 @@ xcb1 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 xcb2 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 xcb3 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 xcb4 vfb 0 sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
+xrst vfb drst 0 0 sky130_fd_pr__nfet_01v8 L=4 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .tran 1n 24u 0 2n
 .control

@@ -12,8 +12,10 @@ While half k rests, SOk is open and SDk shorts Ck, so Ck starts every turn empty
 rises I*T/C = 30 uA * 200 ns / 10 pF = 0.6 V. Charge left on the parasitics of Ak and Bk is kept
 (SD shorts the plates together rather than grounding them), so the mean does not depend on ELEC.
 
-Mirror: MP0 : MP1 : MP2 = 1 : 10 : 10 units (W/L = 10/2 each, 3 uA a unit, Vov about 0.2 V).
-A source is one instance of mult = 10: the kit's mismatch sigma scales as 1/sqrt(W L mult).
+Mirror: MP0 : MP1 : MP2 = 1 : 10 : 10 units (W/L = 20/4 each, 80 um^2, 3 uA a unit; W and L
+doubled from 10/2 at the same current density halve sigma(Vt), F3). The reference and each source
+are one instance each (mult = 10 for a source), so each draws its own mismatch; the layout draws
+them as 21 units in one array, D ABABABABAB R BABABABABA D, and MPD / MCD are its end dummies.
 Each branch has the same series switch (MS0 is always on, 1/10 of MSk) and the same cascode
 unit, so all units see equal Vds: Vds(MP) = VCC - VCASC - Vsg(MC) - Vds(MS).
 IIN is the gate line VBP (3 uA sunk by tatsi_iref); IBC is the cascode gate line VCASC
@@ -57,7 +59,7 @@ C {lab_pin.sym} 80 -630 0 1 {name=l15 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 80 -570 0 1 {name=l16 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 40 -600 0 0 {name=l17 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 80 -600 0 1 {name=l18 sig_type=std_logic lab=VCC}
-T {one source unit: W*L = 20 um^2, 3 uA at Vov ~0.2 V} 130 -620 0 0 0.25 0.25 {}
+T {one source unit: W*L = 80 um^2, 3 uA at Vov ~0.2 V} 130 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -450 0 0 {name=MS0
 L=0.5
 W=2
@@ -87,7 +89,7 @@ C {lab_pin.sym} 80 -330 0 1 {name=l23 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} 80 -270 0 1 {name=l24 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 40 -300 0 0 {name=l25 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 80 -300 0 1 {name=l26 sig_type=std_logic lab=VCC}
-T {one cascode unit; its drain is VBP (diode of the mirror)} 130 -320 0 0 0.25 0.25 {}
+T {one cascode unit (10/1: its Cgd carries Ak's swing into VCASC); its drain is VBP} 130 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -100 0 0 {name=MB
 L=4
 W=1
@@ -106,11 +108,11 @@ T {VCASC diode at 2 uA: Vsg(MB) = Vsg(MC) + ~0.3 V, so Vds(MP) ~0.3 V} 130 -120 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 60 70 0 1 {name=l31 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 60 130 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {4 pF MIM on VBP: keeps the bias line still at each handover} 100 80 0 0 0.25 0.25 {}
+T {10 pF MIM on VBP (6 units): the 20/4 units' overlap kicks it at each handover} 100 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=4 spiceprefix=X}
 C {lab_pin.sym} 60 220 0 1 {name=l33 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=VCC}
-T {4 pF MIM on VCASC (>= 2 pF asked)} 100 230 0 0 0.25 0.25 {}
+T {6.7 pF MIM on VCASC (4 units); more slows its settling through MB} 100 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -600 0 0 {name=MPD
 L=4
 W=20
@@ -156,7 +158,7 @@ C {lab_pin.sym} 720 -630 0 1 {name=l35 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 720 -570 0 1 {name=l36 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 680 -600 0 0 {name=l37 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 720 -600 0 1 {name=l38 sig_type=std_logic lab=VCC}
-T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 200 um^2 a source} 770 -620 0 0 0.25 0.25 {}
+T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 800 um^2 a source} 770 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -450 0 0 {name=MS1
 L=0.5
 W=20
@@ -190,7 +192,7 @@ T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 770 -320 0 0 0.25 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l47 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 700 -70 0 1 {name=l48 sig_type=std_logic lab=B1}
-T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 740 -120 0 0 0.25 0.25 {}
+T {10 pF blocking capacitor (6 units of 28.7 um), top plate on Ak: 0.6 V a turn} 740 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MSD1N
 L=0.5
 W=20
@@ -281,7 +283,7 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l73 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1520 -570 0 1 {name=l74 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1480 -600 0 0 {name=l75 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1520 -600 0 1 {name=l76 sig_type=std_logic lab=VCC}
-T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 200 um^2 a source} 1570 -620 0 0 0.25 0.25 {}
+T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 800 um^2 a source} 1570 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -450 0 0 {name=MS2
 L=0.5
 W=20
@@ -315,7 +317,7 @@ T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 1570 -320 0 0 0.25 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 1 {name=l85 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1500 -70 0 1 {name=l86 sig_type=std_logic lab=B2}
-T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 1540 -120 0 0 0.25 0.25 {}
+T {10 pF blocking capacitor (6 units of 28.7 um), top plate on Ak: 0.6 V a turn} 1540 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 100 0 0 {name=MSD2N
 L=0.5
 W=20
