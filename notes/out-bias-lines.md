@@ -24,14 +24,16 @@ cancel at a handover, because P of the arriving half falls faster than P of the 
 
 **Fix.** Cascode units back to 10/1 (same Vds for every mirror unit, as before). MIM is now 10 pF
 on VBP (3 x 2 units) and 6.7 pF on VCASC (2 x 2 units), in a row above the mirror. Extracted,
-`out` bench with the divider load (`signoff run signoff/outstage.toml`): VBP moves at most 8.9 mV
-at every corner. VCASC moves 7.5-8.2 mV at 20 kOhm but 10.4-13.4 mV at 100 kOhm.
+`out` bench with the divider load (`signoff run signoff/outstage.toml`): VBP moves at most 8.8 mV
+at every corner. VCASC moves 5.9-6.8 mV at 20 kOhm but 10.3-11.8 mV at 100 kOhm (tt 10.9, ss_cold
+10.3, ff_hot 11.8).
 
 **Still open at 100 kOhm.** The first pulses push charge into VCASC: its mean rises about 19 mV
 above the idle value, then falls back through the 2 uA diode MB with a time constant of about
 1.4 us. At the window start (3 us after the first turn) about 4 mV of that is left, on top of a
 steady kick of about 6.3 mV. Adding MIM slows that recovery, and taking MIM away raises the
 kick. What is left: a stiffer VCASC, meaning more than 2 uA in IBC (tatsi_iref, not this
-block), or a shorter ramp of VCASC at pulse start. The whole-macro bias_excursion row has
-not been run at 100 kOhm on the extracted stage. At 20 kOhm it read 7.61 mV
-(`signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at rload=20e3 --at cseries_uf=0`).
+block), or a shorter ramp of VCASC at pulse start. In the whole macro, with the extracted stage and
+tatsi_phase still on the old timing, one run at each load read bias_excursion 7.61 mV at 20 kOhm
+and 9.92 mV at 100 kOhm (`signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at
+rload=20e3 --at cseries_uf=0`, and the same with rload=100e3). The slow and fast corners were not run.
