@@ -3,6 +3,7 @@
 #                   doc/drive_typical.png (electrode current and both blocking-capacitor voltages)
 #   make test       pytest, then `signoff run` on each configuration in signoff/
 #   make netlist    xschem leaves into build/netlist/
+#   make layout     tatsi_out drawn by Magic into build/layout/tatsi_out.gds, and its PNG
 #   make crossings  each block's bench at the crossings of the ranges (outside CI), build/crossings/
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -17,7 +18,7 @@ DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_500
 CROSSING_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_rc_high,ff_rc_low
 CROSSING_BENCHES := iref irefstep ls phase comp divider out
 
-.PHONY: all deps netlist typical test pytest signoff crossings clean
+.PHONY: all deps netlist layout typical test pytest signoff crossings clean
 
 all: typical
 
@@ -32,6 +33,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 netlist: $(NETLISTS)
 
+# The drawn output stage: Magic in batch with the kit's generators, then a small PNG by KLayout.
+MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+build/layout/tatsi_out.gds: layout/tatsi_out.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tatsi_out.tcl </dev/null
+	test -s $@
+
+doc/tatsi_out_layout.png: build/layout/tatsi_out.gds layout/tatsi_out_png.py
+	@mkdir -p doc
+	klayout -b -r layout/tatsi_out_png.py -rd gds=$< -rd png=$@
+
+layout: build/layout/tatsi_out.gds doc/tatsi_out_layout.png
+
 typical: deps netlist
 	signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at rload=50e3 --at cseries_uf=0
 	$(PYTHON) -m tatsi.plot $(DRIVE)/drive.txt doc/drive_typical.png
@@ -39,13 +53,13 @@ typical: deps netlist
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
 
 # every bench runs, failures too; the target fails at the end if one did
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings; fail=0; \
 	for b in $(CROSSING_BENCHES); do \
 	  echo "== $$b at $(CROSSING_CORNERS)"; \

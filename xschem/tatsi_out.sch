@@ -12,8 +12,10 @@ While half k rests, SOk is open and SDk shorts Ck, so Ck starts every turn empty
 rises I*T/C = 30 uA * 200 ns / 10 pF = 0.6 V. Charge left on the parasitics of Ak and Bk is kept
 (SD shorts the plates together rather than grounding them), so the mean does not depend on ELEC.
 
-Mirror: MP0 : MP1 : MP2 = 1 : 10 : 10 units (W/L = 10/2 each, 3 uA a unit, Vov about 0.2 V).
-A source is one instance of mult = 10: the kit's mismatch sigma scales as 1/sqrt(W L mult).
+Mirror: MP0 : MP1 : MP2 = 1 : 10 : 10 units (W/L = 20/4 each, 80 um^2, 3 uA a unit; W and L
+doubled from 10/2 at the same current density halve sigma(Vt), F3). The reference and each source
+are one instance each (mult = 10 for a source), so each draws its own mismatch; the layout draws
+them as 21 units in one array, D ABABABABAB R BABABABABA D, and MPD / MCD are its end dummies.
 Each branch has the same series switch (MS0 is always on, 1/10 of MSk) and the same cascode
 unit, so all units see equal Vds: Vds(MP) = VCC - VCASC - Vsg(MC) - Vds(MS).
 IIN is the gate line VBP (3 uA sunk by tatsi_iref); IBC is the cascode gate line VCASC
@@ -44,11 +46,11 @@ C {ipin.sym} -200 -220 0 0 {name=p13 lab=IDLE}
 C {iopin.sym} -200 -180 0 0 {name=p14 lab=ELEC}
 T {Bias branch (3 uA) and cascode bias (2 uA)} 0 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -600 0 0 {name=MP0
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -57,7 +59,7 @@ C {lab_pin.sym} 80 -630 0 1 {name=l15 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 80 -570 0 1 {name=l16 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 40 -600 0 0 {name=l17 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 80 -600 0 1 {name=l18 sig_type=std_logic lab=VCC}
-T {one source unit: W*L = 20 um^2, 3 uA at Vov ~0.2 V} 130 -620 0 0 0.25 0.25 {}
+T {one source unit: W*L = 80 um^2, 3 uA at Vov ~0.2 V} 130 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -450 0 0 {name=MS0
 L=0.5
 W=2
@@ -87,7 +89,7 @@ C {lab_pin.sym} 80 -330 0 1 {name=l23 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} 80 -270 0 1 {name=l24 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 40 -300 0 0 {name=l25 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 80 -300 0 1 {name=l26 sig_type=std_logic lab=VCC}
-T {one cascode unit; its drain is VBP (diode of the mirror)} 130 -320 0 0 0.25 0.25 {}
+T {one cascode unit (10/1: its Cgd carries Ak's swing into VCASC); its drain is VBP} 130 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 -100 0 0 {name=MB
 L=4
 W=1
@@ -103,21 +105,51 @@ C {lab_pin.sym} 80 -70 0 1 {name=l28 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 40 -100 0 0 {name=l29 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 80 -100 0 1 {name=l30 sig_type=std_logic lab=VCC}
 T {VCASC diode at 2 uA: Vsg(MB) = Vsg(MC) + ~0.3 V, so Vds(MP) ~0.3 V} 130 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 60 70 0 1 {name=l31 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 60 130 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {4 pF MIM on VBP: keeps the bias line still at each handover} 100 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+T {10 pF MIM on VBP (6 units): the 20/4 units' overlap kicks it at each handover} 100 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=4 spiceprefix=X}
 C {lab_pin.sym} 60 220 0 1 {name=l33 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=VCC}
-T {4 pF MIM on VCASC (>= 2 pF asked)} 100 230 0 0 0.25 0.25 {}
-T {Half 1} 640 -780 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -600 0 0 {name=MP1
-L=2
+T {6.7 pF MIM on VCASC (4 units); more slows its settling through MB} 100 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -600 0 0 {name=MPD
+L=4
+W=20
+nf=1
+mult=2
+ad=5.8 as=5.8 pd=40.58 ps=40.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -630 0 1 {name=l117 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 380 -570 0 1 {name=l118 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 -600 0 0 {name=l119 sig_type=std_logic lab=IIN}
+C {lab_pin.sym} 380 -600 0 1 {name=l120 sig_type=std_logic lab=VCC}
+T {dummies at both ends of the mirror array (off); they load VBP as the units do} 360 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -300 0 0 {name=MCD
+L=1
 W=10
 nf=1
-mult=10
+mult=2
 ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -330 0 1 {name=l121 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 380 -270 0 1 {name=l122 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 340 -300 0 0 {name=l123 sig_type=std_logic lab=IBC}
+C {lab_pin.sym} 380 -300 0 1 {name=l124 sig_type=std_logic lab=VCC}
+T {dummies at both ends of the cascode array (off)} 360 -380 0 0 0.25 0.25 {}
+T {Half 1} 640 -780 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -600 0 0 {name=MP1
+L=4
+W=20
+nf=1
+mult=10
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -126,7 +158,7 @@ C {lab_pin.sym} 720 -630 0 1 {name=l35 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 720 -570 0 1 {name=l36 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 680 -600 0 0 {name=l37 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 720 -600 0 1 {name=l38 sig_type=std_logic lab=VCC}
-T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 200 um^2 a source} 770 -620 0 0 0.25 0.25 {}
+T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 800 um^2 a source} 770 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -450 0 0 {name=MS1
 L=0.5
 W=20
@@ -157,10 +189,10 @@ C {lab_pin.sym} 720 -270 0 1 {name=l44 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 680 -300 0 0 {name=l45 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 720 -300 0 1 {name=l46 sig_type=std_logic lab=VCC}
 T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 770 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=35.2 L=35.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l47 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 700 -70 0 1 {name=l48 sig_type=std_logic lab=B1}
-T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 740 -120 0 0 0.25 0.25 {}
+T {10 pF blocking capacitor (6 units of 28.7 um), top plate on Ak: 0.6 V a turn} 740 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MSD1N
 L=0.5
 W=20
@@ -236,21 +268,13 @@ C {lab_pin.sym} 720 530 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 500 0 0 {name=l67 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 720 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {park: Bk to VSS while idle (tiny: only holds Bk)} 770 480 0 0 0.25 0.25 {}
-C {capa.sym} 1100 -100 0 0 {name=Cw_A1 value=50f}
-C {lab_pin.sym} 1100 -130 0 1 {name=l69 sig_type=std_logic lab=A1}
-C {lab_pin.sym} 1100 -70 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {estimated wire load: cascode array to Ck} 1140 -120 0 0 0.25 0.25 {}
-C {capa.sym} 1100 500 0 0 {name=Cw_B1 value=50f}
-C {lab_pin.sym} 1100 470 0 1 {name=l71 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1100 530 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {estimated wire load: Ck to SO/SD} 1140 480 0 0 0.25 0.25 {}
 T {Half 2} 1440 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -600 0 0 {name=MP2
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=10
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -259,7 +283,7 @@ C {lab_pin.sym} 1520 -630 0 1 {name=l73 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1520 -570 0 1 {name=l74 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1480 -600 0 0 {name=l75 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1520 -600 0 1 {name=l76 sig_type=std_logic lab=VCC}
-T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 200 um^2 a source} 1570 -620 0 0 0.25 0.25 {}
+T {source: 10 units of MP0 (mult=10), 30 uA; W*L = 800 um^2 a source} 1570 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -450 0 0 {name=MS2
 L=0.5
 W=20
@@ -290,10 +314,10 @@ C {lab_pin.sym} 1520 -270 0 1 {name=l82 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1480 -300 0 0 {name=l83 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 1520 -300 0 1 {name=l84 sig_type=std_logic lab=VCC}
 T {cascode: 10 units of MC0 (mult=10); Vds(MPk) = Vds(MP0)} 1570 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 1 {name=l85 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1500 -70 0 1 {name=l86 sig_type=std_logic lab=B2}
-T {10 pF blocking capacitor, top plate on Ak: 0.6 V a turn} 1540 -120 0 0 0.25 0.25 {}
+T {10 pF blocking capacitor (6 units of 28.7 um), top plate on Ak: 0.6 V a turn} 1540 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 100 0 0 {name=MSD2N
 L=0.5
 W=20
@@ -369,14 +393,6 @@ C {lab_pin.sym} 1520 530 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 500 0 0 {name=l105 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 1520 500 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {park: Bk to VSS while idle (tiny: only holds Bk)} 1570 480 0 0 0.25 0.25 {}
-C {capa.sym} 1900 -100 0 0 {name=Cw_A2 value=50f}
-C {lab_pin.sym} 1900 -130 0 1 {name=l107 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 1900 -70 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {estimated wire load: cascode array to Ck} 1940 -120 0 0 0.25 0.25 {}
-C {capa.sym} 1900 500 0 0 {name=Cw_B2 value=50f}
-C {lab_pin.sym} 1900 470 0 1 {name=l109 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1900 530 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {estimated wire load: Ck to SO/SD} 1940 480 0 0 0.25 0.25 {}
 T {Electrode node} 2300 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -600 0 0 {name=MGND
 L=0.5
@@ -393,7 +409,3 @@ C {lab_pin.sym} 2380 -570 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2340 -600 0 0 {name=l113 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 2380 -600 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {ELEC ground switch: holds ELEC at VSS between pulses (R2)} 2430 -620 0 0 0.25 0.25 {}
-C {capa.sym} 2360 -400 0 0 {name=Cw_ELEC value=200f}
-C {lab_pin.sym} 2360 -430 0 1 {name=l115 sig_type=std_logic lab=ELEC}
-C {lab_pin.sym} 2360 -370 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {estimated wire load: ELEC to the macro pin} 2400 -420 0 0 0.25 0.25 {}
