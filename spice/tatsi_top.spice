@@ -25,7 +25,7 @@
 xiref VDD VSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT IBC tatsi_iref
 
 * timing, 1.8 V domain
-xphase VDD VSS CLK TRIG RST_N ST1 DS1 ST2 DS2 IDLE STRB DRST EOP tatsi_phase
+xphase VDD VSS CLK TRIG RST_N ST1 DS1 ST2 DS2 IDLE STRB DRST EOP SMP tatsi_phase
 
 * level shifters into the VCC domain (OUT follows IN; OUTB its complement)
 xls_st1 VDD VCC VSS ST1 ST1H ST1HB tatsi_ls

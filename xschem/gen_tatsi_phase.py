@@ -6,25 +6,39 @@
 tatsi_phase is drawn as a list of sized gates; this script places each device with labels on
 its pins and writes the schematic. The schematic is a generated file: edit this script, not it.
 """
-import sys
 import os
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), 'tatsi_phase.sch')
 devs = []   # (name, kind, d, g, s, b, w, l, comment)
+pas = []    # (name, kind, a, b, w, l, comment): res_high_po (a, b) or cap_mim_m3_1 (top a, bottom b)
 N, P = 'nfet_01v8', 'pfet_01v8_hvt'
 WN, WP = 0.42, 0.63
+
 
 def m(name, kind, d, g, s, w, l=0.15, note=''):
     b = 'VSS' if kind == N else 'VDD'
     devs.append((name, kind, d, g, s, b, w, l, note))
 
+
+def res(n, a, b, l, note=''):
+    # res_high_po, 0.35 um wide: R = 325 (l + 0.25)/0.35 + 2 heads (about 0.7 kOhm), -15/+14 % at the corners
+    pas.append((n, 'R', a, b, 0.35, l, note))
+
+
+def cap(n, a, w, note=''):
+    # cap_mim_m3_1, w x w um, about 2 fF/um2 (+/-11 %); bottom plate on VSS
+    pas.append((n, 'C', a, 'VSS', w, w, note))
+
+
 def inv(n, a, y, wn=WN, wp=WP, l=0.15, note=''):
     m(n+'N', N, y, a, 'VSS', wn, l, note)
-    m(n+'P', P, y, a, 'VDD', wp, l, '')
+    m(n+'P', P, y, a, 'VDD', wp, l)
+
 
 def tg(n, a, y, gn, gp, note=''):
-    # transmission gate a <-> y, on when gn high / gp low
+    # transmission gate a <-> y, on while gn is high (gp low)
     m(n+'N', N, y, gn, a, WN, 0.15, note)
-    m(n+'P', P, y, gp, a, WN, 0.15, '')
+    m(n+'P', P, y, gp, a, WN, 0.15)
+
 
 def nand2(n, a, b, y, wn=WN, wp=WP, note=''):
     m(n+'NA', N, y, a, n+'_x', wn, 0.15, note)
@@ -32,193 +46,192 @@ def nand2(n, a, b, y, wn=WN, wp=WP, note=''):
     m(n+'PA', P, y, a, 'VDD', wp)
     m(n+'PB', P, y, b, 'VDD', wp)
 
+
 def nor2(n, a, b, y, wn=WN, wp=WP, note=''):
     m(n+'NA', N, y, a, 'VSS', wn, 0.15, note)
     m(n+'NB', N, y, b, 'VSS', wn)
     m(n+'PA', P, y, a, n+'_x', wp)
     m(n+'PB', P, n+'_x', b, 'VDD', wp)
 
-# ---------------------------------------------------------------- clocks and reset
-inv('MCKB', 'CLK', 'CKB', 0.42, 0.84, note='CLK sees one inverter; CKB drives every master TG')
-inv('MCK', 'CKB', 'CK', 0.84, 1.5, note='CK for the n-side of the CLK-high TGs; about 30 fF of TG gates')
-inv('MRS', 'RST_N', 'RST', note='active-high reset for the NOR outputs (ST1, ST2, S1)')
 
-# ---------------------------------------------------------------- synchroniser S1, T, C
-# latch low: TG on while CLK low (n gate CKB, p gate CK); latch high: the opposite
-tg('MS1A', 'TRIG', 's1m', 'CKB', 'CK', note='S1 master: node holds at most 100 ns')
-inv('MS1B', 's1m', 's1a')
-tg('MS1C', 's1a', 's1s', 'CK', 'CKB', note='S1 slave')
-nor2('MS1D', 's1s', 'RST', 'S1', note='S1 = TRIG at the rising edge; 0 in reset')
-tg('MS2A', 'S1', 's2m', 'CKB', 'CK', note='T master')
-inv('MS2B', 's2m', 's2a')
-tg('MS2C', 's2a', 's2s', 'CK', 'CKB', note='T slave')
-inv('MS2D', 's2s', 'T', note='T: second synchroniser stage')
-tg('MS3A', 'T', 'C', 'CKB', 'CK', note='C: T of the last period, valid while CLK high (read only then)')
+def nor3(n, a, b, c, y, wn=WN, wp=WP, note=''):
+    m(n+'NA', N, y, a, 'VSS', wn, 0.15, note)
+    m(n+'NB', N, y, b, 'VSS', wn)
+    m(n+'NC', N, y, c, 'VSS', wn)
+    m(n+'PA', P, y, a, n+'_x', wp)
+    m(n+'PB', P, n+'_x', b, n+'_y', wp)
+    m(n+'PC', P, n+'_y', c, 'VDD', wp)
 
-# ---------------------------------------------------------------- D1 (DRST = NOT D1)
-# f = XB(D1 + T) + D1 G ; gate gives NOT f
-m('MD1N1', N, 'd1g', 'XB', 'd1n1', WN, 0.15, 'D1+ = XB (D1 + T) + D1 G, one AOI')
-m('MD1N2', N, 'd1n1', 'D1', 'VSS', WN)
-m('MD1N3', N, 'd1n1', 'T', 'VSS', WN)
-m('MD1N4', N, 'd1g', 'D1', 'd1n2', WN)
-m('MD1N5', N, 'd1n2', 'G', 'VSS', WN)
-m('MD1P1', P, 'd1p1', 'XB', 'VDD', WP)
-m('MD1P2', P, 'd1p2', 'D1', 'VDD', WP)
-m('MD1P3', P, 'd1p1', 'T', 'd1p2', WP)
-m('MD1P4', P, 'd1g', 'D1', 'd1p1', WP)
-m('MD1P5', P, 'd1g', 'G', 'd1p1', WP)
-tg('MD1A', 'd1g', 'd1m', 'CKB', 'CK', note='D1 master')
-inv('MD1B', 'd1m', 'd1a')
-tg('MD1C', 'd1a', 'd1s', 'CK', 'CKB', note='D1 slave')
-nand2('MD1D', 'd1s', 'RST_N', 'DRST', 1.0, 1.5, note='DRST = NOT D1, 1 in reset; 20 fF load')
-inv('MD1E', 'DRST', 'D1', note='static D1 for the logic')
 
-# ---------------------------------------------------------------- G (IDLE = NOT G)
-# f = D1 (XB + ST1 + ST2)
-m('MGN1', N, 'gg', 'D1', 'gn1', WN, 0.15, 'G+ = D1 (XB + ST1 + ST2), one OAI')
-m('MGN2', N, 'gn1', 'XB', 'VSS', WN)
-m('MGN3', N, 'gn1', 'ST1', 'VSS', WN)
-m('MGN4', N, 'gn1', 'ST2', 'VSS', WN)
-m('MGP1', P, 'gg', 'D1', 'VDD', WP)
-m('MGP2', P, 'gg', 'XB', 'gp1', WP)
-m('MGP3', P, 'gp1', 'ST1', 'gp2', WP)
-m('MGP4', P, 'gp2', 'ST2', 'VDD', WP)
-tg('MGA', 'gg', 'gm', 'CKB', 'CK', note='G master')
-inv('MGB', 'gm', 'ga')
-tg('MGC', 'ga', 'G', 'CK', 'CKB', note='G slave; node G (held 100 ns) feeds the logic')
-nand2('MGD', 'G', 'RST_N', 'IDLE', 4.0, 8.0, note='IDLE = NOT G, 1 in reset; 0.2 pF load, 1 ns edges at ss_cold')
+def dff(n, d, q, out, wn=WN, wp=WP, note=''):
+    # rising-edge flop: master TG on while CLK low, slave TG on while CLK high; Q = D.
+    # nodes refreshed every 100 ns while CLK runs; the output gate forces Q in reset
+    tg(n+'A', d, n+'m', 'CKB', 'CK', note=note)
+    inv(n+'B', n+'m', n+'mb')
+    tg(n+'C', n+'mb', n+'s', 'CK', 'CKB')
+    if out == 'nor':
+        nor2(n+'D', n+'s', 'RST', q, wn, wp, note='Q = D, 0 in reset; node %ss is NOT Q' % n)
+    else:
+        nand2(n+'D', n+'s', 'RST_N', q, wn, wp, note='Q = D, 1 in reset')
 
-# ---------------------------------------------------------------- X (has run)
-# f = ST1 + X D1
-m('MXN1', N, 'xg', 'ST1', 'VSS', WN, 0.15, 'X+ = ST1 + X D1, one AOI')
-m('MXN2', N, 'xg', 'X', 'xn1', WN)
-m('MXN3', N, 'xn1', 'D1', 'VSS', WN)
-m('MXP1', P, 'xg', 'ST1', 'xp1', WP)
-m('MXP2', P, 'xp1', 'X', 'VDD', WP)
-m('MXP3', P, 'xp1', 'D1', 'VDD', WP)
-tg('MXA', 'xg', 'xm', 'CKB', 'CK', note='X master')
-inv('MXB', 'xm', 'xa')
-tg('MXC', 'xa', 'X', 'CK', 'CKB', note='X slave; node X feeds its own AOI and nothing static')
-nand2('MXD', 'X', 'RST_N', 'XB', note='XB, 1 in reset')
-nor2('MEO', 'XB', 'D1', 'EOP', 1.0, 2.0, note='EOP = X AND NOT D1: the period after D1 falls')
 
-# ---------------------------------------------------------------- ST1 / PRE1
-# ST1N = G XB ST1B + ST2 C, latched while CLK high (sampled at the falling edge)
-m('MSN1', N, 'sg', 'G', 'sn1', WN, 0.15, 'NOT(G XB ST1B + ST2 C): next ST1')
-m('MSN2', N, 'sn1', 'XB', 'sn2', WN)
-m('MSN3', N, 'sn2', 'n3', 'VSS', WN)
-m('MSN4', N, 'sg', 'ST2', 'sn3', WN)
-m('MSN5', N, 'sn3', 'C', 'VSS', WN)
-m('MSP1', P, 'sp1', 'G', 'VDD', WP)
-m('MSP2', P, 'sp1', 'XB', 'VDD', WP)
-m('MSP3', P, 'sp1', 'n3', 'VDD', WP)
-m('MSP4', P, 'sg', 'ST2', 'sp1', WP)
-m('MSP5', P, 'sg', 'C', 'sp1', WP)
-tg('MP1A', 'sg', 'm1', 'CK', 'CKB', note='latch high: ST1N until the falling edge')
-inv('MP1B', 'm1', 'a1')
-tg('MP1C', 'a1', 'n2', 'CKB', 'CK', note='latch low: n2 = PRE1 from the falling edge on')
-inv('MP1D', 'n2', 'PRE1B')
-tg('MS1T', 'PRE1B', 'n3', 'CK', 'CKB', note='ST1 latch (CLK high), equal to the ST2 latch')
-nor2('MS1O', 'n3', 'RST', 'ST1', 1.0, 3.0, note='ST1 output, 0 in reset; edges into the level shifter and about 40 fF inside')
+def tspc(n, ck, c, note=''):
+    # toggle stage, one clock wire (no complementary phases, nothing to race): c inverts at each rising ck
+    m(n+'P1', P, n+'a', c, 'VDD', WP, 0.15, note)
+    m(n+'P2', P, n+'x', ck, n+'a', WP)
+    m(n+'N1', N, n+'x', c, 'VSS', WN)
+    m(n+'P3', P, n+'y', ck, 'VDD', WP)
+    m(n+'N2', N, n+'y', n+'x', n+'b', WN)
+    m(n+'N3', N, n+'b', ck, 'VSS', WN)
+    m(n+'P4', P, c, n+'y', 'VDD', WP)
+    m(n+'N4', N, c, ck, n+'d', WN)
+    m(n+'N5', N, n+'d', n+'y', 'VSS', WN)
 
-# ---------------------------------------------------------------- ST2 / PRE2
-tg('MP2C', 'ST1', 'n4', 'CKB', 'CK', note='latch low: n4 = PRE2 = ST1 at the falling edge')
-inv('MP2D', 'n4', 'PRE2B')
-tg('MS2T', 'PRE2B', 'n5', 'CK', 'CKB', note='ST2 latch (CLK high), equal to the ST1 latch')
-nor2('MS2O', 'n5', 'RST', 'ST2', 1.0, 3.0, note='ST2 output, same size as ST1 (matched edge)')
 
-# ---------------------------------------------------------------- discharge DS1, DS2
-LD = 3.0
-inv('MDL1A', 'ST1', 'ST1B', 0.84, 1.5, note='drives the slow inverter only')
-inv('MJCK', 'ST1', 'ST1J', 1.0, 2.0, note='counter clock complement: light load, small skew to ST1 (counter hold time)')
-inv('MDL1B', 'ST1B', 'ST1D', 0.42, 0.42, l=LD, note='slow inverter: the DS lag after ST falls')
-inv('MDL2A', 'ST2', 'ST2B', 0.84, 1.5, note='same as ST1 (equal loads on ST1 and ST2 where it is cheap)')
-inv('MDL2B', 'ST2B', 'ST2D', 0.42, 0.42, l=LD, note='slow inverter')
-for k, pre, st in (('1', 'n2', 'ST1'), ('2', 'n4', 'ST2')):
-    ds = 'DS'+k
-    d = st+'D'
-    m('MDS%sN1' % k, N, ds, pre, 'ds%sx' % k, 1.0, 0.15, 'DS%s = NOT(PRE%s RST_N + ST%s delayed), AOI21' % (k, k, k))
-    m('MDS%sN2' % k, N, 'ds%sx' % k, 'RST_N', 'VSS', 1.0)
-    m('MDS%sN3' % k, N, ds, d, 'VSS', 0.6)
-    m('MDS%sP1' % k, P, 'ds%sy' % k, pre, 'VDD', 2.0)
-    m('MDS%sP2' % k, P, 'ds%sy' % k, 'RST_N', 'VDD', 2.0)
-    m('MDS%sP3' % k, P, ds, d, 'ds%sy' % k, 2.0)
+# clocks and reset
+inv('MCKB', 'CLK', 'CKB', 0.42, 0.84, note='CLK sees one inverter')
+inv('MCK', 'CKB', 'CK', 0.84, 1.5, note='CK and CKB: about 25 fF of TG gates each')
+inv('MRS', 'RST_N', 'RST', note='active-high reset for the NOR outputs')
 
-# ---------------------------------------------------------------- strobe counter: 4-stage Johnson on ST1 rising
-# master on while ST1 low (n gate ST1B, p gate ST1), slave on while ST1 high; outputs 0 while XB = 1
-# stage 0 input D0 = NOT Q3 + W Q2 = NOT(Q3 (WB + Q2B)), Q2B = node js2
-m('MJ0N1', N, 'jd0', 'Q3', 'jn0', WN, 0.15, 'D0 = NOT(Q3 (WB + Q2B)): Johnson feedback, frozen once W is set')
-m('MJ0N2', N, 'jn0', 'WB', 'VSS', WN)
-m('MJ0N3', N, 'jn0', 'js2', 'VSS', WN)
-m('MJ0P1', P, 'jd0', 'Q3', 'VDD', WP)
-m('MJ0P2', P, 'jd0', 'WB', 'jp0', WP)
-m('MJ0P3', P, 'jp0', 'js2', 'VDD', WP)
-prev = 'jd0'
-for k in range(4):
-    tg('MJ%dA' % k, prev, 'jm%d' % k, 'ST1J', 'ST1', note='counter stage %d master (ST1 low)' % k)
-    inv('MJ%dB' % k, 'jm%d' % k, 'ja%d' % k)
-    tg('MJ%dC' % k, 'ja%d' % k, 'js%d' % k, 'ST1', 'ST1J', note='slave (ST1 high)')
-    nor2('MJ%dD' % k, 'js%d' % k, 'XB', 'Q%d' % k, note='Q%d, 0 until X is set' % k)
-    prev = 'Q%d' % k
-# W: set at the ST1 falling edge in state 0001 (Q3 AND NOT Q2), kept by itself
-m('MWN1', N, 'wg', 'W', 'VSS', WN, 0.15, 'NOT(W + Q3 Q2B): W is set once, 2.6 us into the run')
-m('MWN2', N, 'wg', 'Q3', 'wn1', WN)
-m('MWN3', N, 'wn1', 'js2', 'VSS', WN)
-m('MWP1', P, 'wg', 'W', 'wp1', WP)
-m('MWP2', P, 'wp1', 'Q3', 'VDD', WP)
-m('MWP3', P, 'wp1', 'js2', 'VDD', WP)
-tg('MWA', 'wg', 'wm', 'ST1', 'ST1J', note='W master (ST1 high)')
-nor2('MWB', 'wm', 'XB', 'wa', note='0 until X is set')
-tg('MWC', 'wa', 'W', 'ST1J', 'ST1', note='W slave (ST1 low): driven in idle and in reset')
-inv('MWD', 'W', 'WB')
-# STRB = W Q2 Q3B ST1 CKB: state 1110 (4.0-4.4 us), ST1 high, CLK low -> 4.1-4.2 us once
-m('MSBN1', N, 'sbg', 'W', 'sbn1', 1.0, 0.15, 'NAND5: W, Q2, NOT Q3, ST1, CLK low')
-m('MSBN2', N, 'sbn1', 'Q2', 'sbn2', 1.0)
-m('MSBN3', N, 'sbn2', 'js3', 'sbn3', 1.0)
-m('MSBN4', N, 'sbn3', 'ST1', 'sbn4', 1.0)
-m('MSBN5', N, 'sbn4', 'CKB', 'VSS', 1.0)
-for i, g in enumerate(('W', 'Q2', 'js3', 'ST1', 'CKB')):
-    m('MSBP%d' % (i+1), P, 'sbg', g, 'VDD', WP)
-inv('MSBO', 'sbg', 'STRB', 5.0, 12.0, note='STRB driver: 0.3 pF, 1 ns edges at ss_cold')
+# synchroniser: two static flops; a closed latch is a cross-coupled pair (the feedback inverter through a
+# TG on the opposite phase: no ratio to hold, and a metastable node resolves by regeneration)
+def fb(n, y, a, gn, gp, note=''):
+    inv(n+'I', y, n+'_f', note=note)
+    tg(n+'T', n+'_f', a, gn, gp)
 
-# ---------------------------------------------------------------- write the schematic
+
+tg('MS1A', 'TRIG', 's1m', 'CKB', 'CK', note='S1 master: samples TRIG at the rising edge')
+inv('MS1B', 's1m', 's1mb')
+fb('MS1K', 's1mb', 's1m', 'CK', 'CKB', note='closes the master loop while CLK high')
+tg('MS1C', 's1mb', 's1s', 'CK', 'CKB', note='S1 slave')
+inv('MS1D', 's1s', 'S1')
+fb('MS1E', 'S1', 's1s', 'CKB', 'CK', note='closes the slave loop while CLK low')
+tg('MT1A', 'S1', 'tm', 'CKB', 'CK', note='T master: S1 has had 100 ns to resolve')
+inv('MT1B', 'tm', 'tmb')
+fb('MT1K', 'tmb', 'tm', 'CK', 'CKB')
+tg('MT1C', 'tmb', 'ts', 'CK', 'CKB', note='T slave; node ts = NOT T (static)')
+nor2('MT1D', 'ts', 'RST', 'T', note='T, 0 in reset')
+fb('MT1E', 'T', 'ts', 'CKB', 'CK')
+
+# sequence: U = T + P1 + P2 (trigger or a period under way), U1 and U2 = U one and two edges later
+nor3('MUB', 'T', 'P1', 'P2', 'UB', note='UB = NOT(T + P1 + P2)')
+inv('MU', 'UB', 'U')
+dff('MU1', 'UB', 'IDLE', 'nand', 4.0, 8.0, note='U1 flop; its output NAND drives IDLE = NOT U1 (0.2 pF, 1 ns at ss_cold)')
+inv('MCL', 'IDLE', 'U1', note='U1 = NOT IDLE: also the counter clear CLRB (CLR = IDLE)')
+dff('MU2', 'U1', 'U2', 'nor', note='U2 flop: U two edges late')
+# P1N = U U1 NOT U2 + P2 T as NOT((UB + IDLE + U2)(P2B + TB)); P2B, TB are latch nodes
+m('MPN1', N, 'p1n', 'UB', 'pn1', WN, 0.15, 'P1N = NOT((UB + IDLE + U2)(P2B + TB)): start, or continue after ST2 while T')
+m('MPN2', N, 'p1n', 'IDLE', 'pn1', WN)
+m('MPN3', N, 'p1n', 'U2', 'pn1', WN)
+m('MPN4', N, 'pn1', 'MP2s', 'VSS', WN)
+m('MPN5', N, 'pn1', 'ts', 'VSS', WN)
+m('MPP1', P, 'pp1', 'UB', 'VDD', WP)
+m('MPP2', P, 'pp2', 'IDLE', 'pp1', WP)
+m('MPP3', P, 'p1n', 'U2', 'pp2', WP)
+m('MPP4', P, 'pp3', 'MP2s', 'VDD', WP)
+m('MPP5', P, 'p1n', 'ts', 'pp3', WP)
+dff('MP1', 'p1n', 'P1', 'nor', 0.84, 1.5, note='P1: half 1 drives next')
+dff('MP2', 'P1', 'P2', 'nor', 0.84, 1.5, note='P2 = P1 one edge late')
+nor2('MDR', 'U', 'U2', 'DRST', 0.84, 2.0, note='DRST = NOT(U + U2), 1 in reset; 20 fF')
+
+# outputs to tatsi_out: DSk falls with Pk; STk follows Pk through an RC (res_high_po into a MIM, the same for
+# both edges) read by an inverter with its threshold near VDD/2; DSk rises once STk, delayed by a second,
+# smaller RC, has fallen. The RCs move the other way from the transistors over the corners (low R and C
+# with slow devices, high with fast ones), so the delays spread less than a gate's.
+WBN, WBP = 0.42, 1.26   # inverter with its threshold near VDD/2 (hvt pfet about a third of the nfet)
+for k in ('1', '2'):
+    p, st, ds = 'P'+k, 'ST'+k, 'DS'+k
+    res('RSA'+k, p, 'ra'+k, 62, note='58 kOhm x 50 fF: ST%s 2-5 ns after P%s, both edges' % (k, k))
+    cap('CSA'+k, 'ra'+k, 5.0)
+    inv('MSA'+k, 'ra'+k, 'sa'+k, WBN, WBP, note='reads the RC at about VDD/2')
+    nor2('MSO'+k, 'sa'+k, 'RST', st, 1.0, 3.0, note='%s, 0 at once in reset; level shifter input and internal loads' % st)
+    res('RSB'+k, st, 'rb'+k, 32, note='30 kOhm x 25 fF: the DS lag')
+    cap('CSB'+k, 'rb'+k, 3.5)
+    inv('MSB'+k, 'rb'+k, 'sb'+k, WBN, WBP)
+    inv('MSC'+k, 'sb'+k, 'sc'+k)
+    nor2('MDS'+k, p, 'sc'+k, ds, 1.0, 2.0, note='%s = NOT(%s + %s delayed): falls first, rises last, 1 in reset' % (ds, p, st))
+
+# strobe counter: four toggle stages, ripple, counting P1 rising edges; cleared while IDLE
+tspc('MC0', 'P1', 'c0', note='count stage 0, clock P1')
+m('MC0R', N, 'c0', 'IDLE', 'VSS', WN, 0.15, 'clear (P1 low then: c0 floats)')
+inv('MC0I', 'c0', 'cb0', note='clock of stage 1: rises when c0 falls')
+for k in (1, 2, 3):
+    tspc('MC%d' % k, 'cb%d' % (k-1), 'c%d' % k, note='count stage %d' % k)
+    m('MC%dR' % k, N, 'MC%dx' % k, 'IDLE', 'VSS', WN, 0.15, 'clear: x low, y high, so c%d = 0 at the clock high' % k)
+    m('MC%dS' % k, P, 'MC%dy' % k, 'U1', 'VDD', WP)
+    if k < 3:
+        inv('MC%dI' % k, 'c%d' % k, 'cb%d' % k)
+
+# F: strobe flag. Master latch (CLK low) takes c3 c1 c0 (count 11, from 4.0 us) + F U2, so it sets at the
+# falling edge 4.1 us after RUN rises and clears half a period after U2 falls; slave (CLK high) = F one
+# half-period later. Both static.
+m('MFN1', N, 'fd', 'c3', 'fn1', WN, 0.15, 'fd = NOT(c3 c1 c0 + Fs U2)')
+m('MFN2', N, 'fn1', 'c1', 'fn2', WN)
+m('MFN3', N, 'fn2', 'c0', 'VSS', WN)
+m('MFN4', N, 'fd', 'fsn', 'fn3', WN)
+m('MFN5', N, 'fn3', 'U2', 'VSS', WN)
+m('MFP1', P, 'fp1', 'fsn', 'VDD', WP)
+m('MFP2', P, 'fp1', 'U2', 'VDD', WP)
+m('MFP3', P, 'fd', 'c3', 'fp1', WP)
+m('MFP4', P, 'fd', 'c1', 'fp1', WP)
+m('MFP5', P, 'fd', 'c0', 'fp1', WP)
+tg('MFA', 'fd', 'fmn', 'CKB', 'CK', note='F master (CLK low)')
+nor2('MFB', 'fmn', 'RST', 'FM', note='FM: strobe taken; 0 in reset')
+fb('MFK', 'FM', 'fmn', 'CK', 'CKB')
+tg('MFC', 'FM', 'fsn', 'CK', 'CKB', note='F slave (CLK high); node fsn = Fs')
+nand2('MFD', 'fsn', 'RST_N', 'FSB', note='FSB = NOT Fs, 1 in reset')
+fb('MFE', 'FSB', 'fsn', 'CKB', 'CK')
+nand2('MSM', 'FM', 'U2', 'SMP', 2.0, 3.0, note='SMP = NOT(FM U2): falls at the strobe edge, rises with DRST; 0.1 pF')
+res('RSD', 'FM', 'rd', 110, note='103 kOhm x 50 fF: FM 2-10 ns late')
+cap('CSD', 'rd', 5.0)
+inv('MSE', 'rd', 'fd2', WBN, WBP)
+inv('MSF', 'fd2', 'fmd')
+nand2('MSX', 'fmd', 'FSB', 'sbx', 1.0, 1.5, note='STRB = FM delayed AND NOT Fs: once, to the next rising edge')
+inv('MSBO', 'sbx', 'STRB', 5.0, 12.0, note='STRB driver: 0.3 pF, 1 ns edges at ss_cold')
+nor2('MEO', 'FSB', 'U2', 'EOP', 0.42, 1.0, note='EOP = Fs NOT U2: the period after U2 falls, only after a strobe')
+
+# write the schematic
 ports = [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'CLK'), ('ipin', 'TRIG'), ('ipin', 'RST_N'),
          ('opin', 'ST1'), ('opin', 'DS1'), ('opin', 'ST2'), ('opin', 'DS2'), ('opin', 'IDLE'),
-         ('opin', 'STRB'), ('opin', 'DRST'), ('opin', 'EOP')]
+         ('opin', 'STRB'), ('opin', 'DRST'), ('opin', 'EOP'), ('opin', 'SMP')]
 HEADER = '''GENERATED by xschem/gen_tatsi_phase.py: edit that script, not this file.
-tatsi_phase: timing of the output stage in sized CMOS (nfet_01v8, pfet_01v8_hvt), VDD domain, 216 transistors.
-CLK 5 MHz (rising edges n*200 ns). CKB = NOT CLK, CK = NOT CKB. Latch-low: TG on while CLK low; latch-high: TG on
- while CLK high. Every latch is a TG into a static gate; its node is held at most 100 ns while CLK runs
- (the counter's nodes at most 200 ns while ST1 runs; they are forced by XB outside a run).
-Synchroniser: S1 = TRIG and T = S1 at the rising edge (two flops); C = T of the last period, a latch-low node
- read only while CLK high.
-State (rising edge; outputs forced by RST_N through the output NANDs):
- D1+ = XB (D1 + T) + D1 G      DRST = NOT D1
- G+  = D1 (XB + ST1 + ST2)     IDLE = NOT G
- X+  = ST1 + X D1              EOP  = X AND NOT D1 (the period after D1 falls, as E+ = D1 NOT G X)
-ST1N = G XB ST1B + ST2 C (SB OR ST2 AND C), latched high then low: PRE1 = ST1N at the falling edge;
- ST1 = PRE1 at the rising edge (latch-high). PRE2 = ST1 at the falling edge (latch-low); ST2 = PRE2 at the
- rising edge. ST1 and ST2 come from equal latch-high stages with equal NOR outputs (0 in reset).
-DSk = NOT(PREk RST_N + STk delayed): DSk falls 100 ns before STk rises; STk delayed by an inverter pair, the
- second 0.42/3 um: DSk rises 0.5-1.1 ns after STk falls over the corners; DSk is 1 at once in reset.
-Strobe: 4-stage Johnson counter on ST1 rising edges, 0 while X = 0 (it counts from the first ST1 edge),
- D0 = NOT Q3 + W Q2. W (ST1 falling edge) = W + Q3 NOT Q2, set in state 0001 (2.6 us); from then
- the counter fills with ones and stays 1111. State 1110 follows W once, at the 11th ST1 edge (4.0 us):
- STRB = W Q2 NOT Q3 ST1 NOT CLK, high 4.1-4.2 us after RUN rises, once a run.'''
+tatsi_phase: timing of the output stage in sized CMOS (nfet_01v8, pfet_01v8_hvt), VDD domain, %d transistors.
+CLK 5 MHz, rising edges n*200 ns. Flops sample at the rising edge (master TG on while CLK low, slave while high).
+Synchroniser: S1 = TRIG, T = S1, two static flops with cross-coupled keepers in every latch.
+State at each rising edge (RST_N low forces the flop outputs as noted):
+ U   = T + P1 + P2 (no flop)       DRST = NOT(U + U2)          P1+ = U U1 NOT U2 + P2 T   (0 in reset)
+ U1+ = U   (IDLE = NOT U1, 1)      U2+ = U1  (0)               P2+ = P1                   (0 in reset)
+ A trigger seen at edge n: DRST falls at n, IDLE at n+1, half 1 starts at n+2; halves alternate each edge;
+ after the ST2 half in which T is low, the run ends at edge m: IDLE rises at m+1, DRST at m+2.
+Outputs: STk = Pk through a slow inverter and a NOR (0 in reset); DSk = NOT(Pk + STk delayed) (1 in reset).
+ At a handover DSk falls with Pk, STj falls and STk rise 2-5 ns later, DSj rises 0.5-2 ns after STj falls.
+ Nothing that reaches tatsi_out moves at a falling CLK edge.
+Strobe: c3..c0 count P1 rising edges (TSPC toggle stages, one clock wire each), cleared while IDLE = 1;
+ count 11 from 4.0 us after the first P1 edge. Static flag flop F (master FM on while CLK low):
+ FM = c3 c1 c0 + Fs U2, sampled while CLK low: FM rises at the falling edge 4.1 us after RUN rises and falls
+ half a period after U2 falls; Fs = FM at each rising edge.
+ SMP  = NOT(FM U2)            high in reset, idle and a pulse until 4.1 us; rises with DRST
+ STRB = FM(delayed 2-10 ns) NOT Fs    once a pulse, 4.1 us to the next rising edge
+ EOP  = Fs NOT U2             one period after DRST rises, only after a pulse whose strobe fired''' % len(devs)
 L = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 L.append('T {%s} -1000 -2200 0 0 0.25 0.25 {}' % HEADER)
 for i, (t, n) in enumerate(ports):
     L.append('C {%s.sym} -1000 %d 0 0 {name=p%d lab=%s}' % (t, -900 + 40*i, i+1, n))
 lab = 0
+
+
 def lp(x, y, net, flip):
     global lab
     lab += 1
     L.append('C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}' % (x, y, flip, lab, net))
+
+
 cols = 12
 for i, (name, kind, d, g, s, b, w, l, note) in enumerate(devs):
     x = -600 + (i % cols) * 260
     y = -1400 + (i // cols) * 200
-    ad = round(w*0.29, 4); pd = round(2*(w+0.29), 4)
+    ad = round(w*0.29, 4)
+    pd = round(2*(w+0.29), 4)
     L.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s\nL=%g\nW=%g\nnf=1\nmult=1\nad=%g\npd=%g\nas=%g\nps=%g\nnrd=0\nnrs=0\nsa=0\nsb=0\nsd=0\nmodel=%s\nspiceprefix=X}'
              % (kind, x, y, name, l, w, ad, pd, ad, pd, kind))
     if kind == N:
@@ -227,5 +240,19 @@ for i, (name, kind, d, g, s, b, w, l, note) in enumerate(devs):
         lp(x+20, y-30, s, 1); lp(x-20, y, g, 0); lp(x+20, y+30, d, 1); lp(x+20, y, b, 1)
     if note:
         L.append('T {%s} %d %d 0 0 0.12 0.12 {}' % (note.replace('{', '(').replace('}', ')'), x-20, y+45))
+for j, (name, kind, a, b, w, l, note) in enumerate(pas):
+    i = len(devs) + j
+    x = -600 + (i % cols) * 260
+    y = -1400 + (i // cols) * 200
+    if kind == 'R':
+        L.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1}'
+                 % (x, y, name, w, l))
+        lp(x, y-30, a, 1); lp(x, y+30, b, 1); lp(x-20, y, 'VSS', 0)
+    else:
+        L.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}'
+                 % (x, y, name, w, l))
+        lp(x, y-30, a, 1); lp(x, y+30, b, 1)
+    if note:
+        L.append('T {%s} %d %d 0 0 0.12 0.12 {}' % (note, x-20, y+45))
 open(OUT, 'w').write('\n'.join(L) + '\n')
-print('transistors', len(devs))
+print('transistors', len(devs), 'resistors and capacitors', len(pas))

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -90 60 -90 {}
-L 4 -60 90 60 90 {}
-L 4 -60 -90 -60 90 {}
-L 4 60 -90 60 90 {}
+L 4 -60 110 60 110 {}
+L 4 -60 -90 -60 110 {}
+L 4 60 -90 60 110 {}
 B 5 -82.5 -72.5 -77.5 -67.5 {name=VDD dir=inout}
 L 7 -80 -70 -60 -70 {}
 T {VDD} -55 -74 0 0 0.2 0.2 {}
@@ -50,5 +50,8 @@ T {DRST} 55 46 0 1 0.2 0.2 {}
 B 5 77.5 67.5 82.5 72.5 {name=EOP dir=out}
 L 7 60 70 80 70 {}
 T {EOP} 55 66 0 1 0.2 0.2 {}
-T {@symname} -50 95 0 0 0.25 0.25 {}
+B 5 77.5 87.5 82.5 92.5 {name=SMP dir=out}
+L 7 60 90 80 90 {}
+T {SMP} 55 86 0 1 0.2 0.2 {}
+T {@symname} -50 115 0 0 0.25 0.25 {}
 T {@name} -50 -105 0 0 0.25 0.25 {}
