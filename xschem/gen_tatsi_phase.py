@@ -141,7 +141,7 @@ nor2('MDR', 'U', 'U2', 'DRST', 0.84, 2.0, note='DRST = NOT(U + U2), 1 in reset; 
 WBN, WBP = 0.42, 1.26   # inverter with its threshold near VDD/2 (hvt pfet about a third of the nfet)
 for k in ('1', '2'):
     p, st, ds = 'P'+k, 'ST'+k, 'DS'+k
-    res('RSA'+k, p, 'ra'+k, 62, note='58 kOhm x 50 fF: ST%s 2-5 ns after P%s, both edges' % (k, k))
+    res('RSA'+k, p, 'ra'+k, 66, note='62 kOhm x 50 fF: ST%s 2-5 ns after P%s, both edges' % (k, k))
     cap('CSA'+k, 'ra'+k, 5.0)
     inv('MSA'+k, 'ra'+k, 'sa'+k, WBN, WBP, note='reads the RC at about VDD/2')
     nor2('MSO'+k, 'sa'+k, 'RST', st, 1.0, 3.0, note='%s, 0 at once in reset; level shifter input and internal loads' % st)
@@ -189,6 +189,17 @@ inv('MSF', 'fd2', 'fmd')
 nand2('MSX', 'fmd', 'FSB', 'sbx', 1.0, 1.5, note='STRB = FM delayed AND NOT Fs: once, to the next rising edge')
 inv('MSBO', 'sbx', 'STRB', 5.0, 12.0, note='STRB driver: 0.3 pF, 1 ns edges at ss_cold')
 nor2('MEO', 'FSB', 'U2', 'EOP', 0.42, 1.0, note='EOP = Fs NOT U2: the period after U2 falls, only after a strobe')
+
+# SPICE folds case: two labels that differ only in case would be one net
+seen = {}
+for d in devs:
+    for net in d[2:5]:
+        if seen.setdefault(net.lower(), net) != net:
+            raise SystemExit('nets %s and %s differ only in case' % (seen[net.lower()], net))
+for pa in pas:
+    for net in pa[2:4]:
+        if seen.setdefault(net.lower(), net) != net:
+            raise SystemExit('nets %s and %s differ only in case' % (seen[net.lower()], net))
 
 # write the schematic
 ports = [('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'CLK'), ('ipin', 'TRIG'), ('ipin', 'RST_N'),
