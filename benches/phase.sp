@@ -35,10 +35,10 @@ csmp smp 0 100f
 cdrst drst 0 20f
 .save v(vddp) v(clk) v(trig) v(rst_n) v(st1) v(ds1) v(st2) v(ds2) v(idle) v(strb) v(drst) v(eop) v(smp) i(vddp)
 * Two runs, each with time steps of at most 5 ns: the first with ngspice's defaults (chgtol 1e-14 C,
-* trtol 7), as the whole-macro decks run, for the sequence and the strobe; the second with chgtol 1e-16 C
-* and trtol 1, which cut the step at every logic edge, for edge times, lead and lag (suffix _fine). With
-* the defaults a gate's transition can fall inside one step of a nanosecond or more, and then reads as
-* wide as the step.
+* trtol 7), as the whole-macro decks run, for the sequence and the strobe; the second with trtol 1, which
+* cuts the step at every logic edge, for edge times, lead, lag and SMP-to-STRB (suffix _fine). With the
+* defaults a gate's transition can fall inside one step of a nanosecond or more, and then reads as wide
+* as the step.
 .tran 1n 8.9u 0 5n
 
 .control
@@ -47,7 +47,7 @@ if $ct eq 1e-14
   option chgtol=1e-14 trtol=7
   set sfx = ""
 else
-  option chgtol=1e-16 trtol=1
+  option chgtol=1e-14 trtol=1
   set sfx = "_fine"
 end
 tran 1n 8.9u 0 5n

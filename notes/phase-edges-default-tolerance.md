@@ -1,0 +1,17 @@
+# tatsi_phase: edges read 1.3-2.7 ns wide with ngspice's default tolerances
+
+**Seen.** With chgtol 1e-14 C and trtol 7 (ngspice's defaults, now those of every deck) and a 5 ns
+maximum step, the phase bench gave STRB's rise as 1.5 ns at tt and ST's as up to 2.7 ns at ff_hot. The
+time points showed the whole transition of STRB (0 to 1.55 V), of its driver and of the inverters in
+front of it inside one 1.3 ns step. chgtol 1e-16 alone did not cut that step.
+
+**Cause.** The step is chosen from the truncation error of the node charges; a transition set off by a
+slow ramp (an RC or a long-channel gate) a few ns after the clock breakpoint, when the step has grown,
+passes the error test within one step. Interpolated crossings then read the step, not the edge. The
+sequence itself came out right at every corner (strobe count, EOP counts, reset levels).
+
+**Fix.** benches/phase.sp runs twice: first with the defaults (the sequence, strobe and EOP figures,
+as the whole macro runs), then with trtol 1 (edge times, lead, lag, SMP-to-STRB; suffix `_fine`).
+With trtol 1 STRB's rise is 0.35 ns at tt, resolved over about 15 points; chgtol 1e-16 on top changed
+the figures by under 0.2 ns (lead 2.85-3.24 against 3.00-3.41 ns at tt, edges 0.51 against 0.52 ns) and
+took 42 s where trtol 1 alone takes about 24 s. The bench takes about 36 s a corner.
