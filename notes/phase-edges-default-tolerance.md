@@ -12,6 +12,7 @@ sequence itself came out right at every corner (strobe count, EOP counts, reset 
 
 **Fix.** benches/phase.sp runs twice: first with the defaults (the sequence, strobe and EOP figures,
 as the whole macro runs), then with trtol 1 (edge times, lead, lag, SMP-to-STRB; suffix `_fine`).
-With trtol 1 STRB's rise is 0.35 ns at tt, resolved over about 15 points; chgtol 1e-16 on top changed
-the figures by under 0.2 ns (lead 2.85-3.24 against 3.00-3.41 ns at tt, edges 0.51 against 0.52 ns) and
-took 42 s where trtol 1 alone takes about 24 s. The bench takes about 36 s a corner.
+With trtol 1 STRB's rise is 0.35 ns at tt, resolved over about 15 points. Adding chgtol 1e-16
+moved the tt figures by under 0.02 ns (lead 3.00-3.41 against 3.00-3.42 ns, slowest edge 0.52 against
+0.51 ns, SMP to STRB 4.84 against 4.86 ns) and made the bench take 66 s instead of 36 s, so the second
+run keeps the default chgtol.
