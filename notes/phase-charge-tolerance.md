@@ -1,5 +1,9 @@
 # Whole macro at ff_hot: the discharge switches stopped after the first period
 
+Now: tatsi_phase is a different circuit (notes/phase-redesign.md) and runs right with the default
+charge tolerance at every corner (notes/phase-edges-default-tolerance.md); the [spice] chgtol line is
+dropped in the phase branch.
+
 **Seen.** The drive bench at ff_hot gave 15.6 uA at 20 kOhm, a half-period deviation of 280%
 and 1.07 V left on a blocking capacitor; at 100 kOhm the mean was right (30.08 uA) but the
 deviation was 38% and 2.4 V was left. A 3.2 us rerun of the same deck with the phase and

@@ -13,6 +13,6 @@ different devices.
 **Fix.** ST now follows P through res_high_po (0.35 x 66 um, about 62 kOhm) into a 5 x 5 um
 cap_mim_m3_1 (50 fF), read by an inverter with its threshold near VDD/2, then the NOR output stage.
 Both edges cross the same RC; R and C are low at ss_cold and high at ff_hot, against the
-transistors, so the lead spreads 2.1-4.3 ns over the three corners and both crossings (second run of
-the bench, `_fine` figures). The DS lag (30 kOhm, 25 fF) and the SMP-to-STRB delay (103 kOhm, 50 fF)
+transistors, so the lead spreads 2.25-4.34 ns over the three corners and both crossings (second run of
+the bench, `_fine` figures; notes/phase-redesign.md). The DS lag (30 kOhm, 25 fF) and the SMP-to-STRB delay (103 kOhm, 50 fF)
 use the same structure.

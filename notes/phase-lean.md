@@ -1,5 +1,8 @@
 # tatsi_phase in sized gates: what was tried on the way to 216 transistors
 
+Superseded by the redesign in notes/phase-redesign.md (229 transistors, F9 timing, static synchroniser);
+kept as the record of what was tried.
+
 The kit-cell tatsi_phase (about 500 transistors) becomes 216 transistors here (108 nfet_01v8, 108
 pfet_01v8_hvt): latches are a transmission gate into a static gate, with complex gates in front of
 the latches. Results are in the report. Phase bench figures at tt, ss_cold and ff_hot come from signoff sim runs
