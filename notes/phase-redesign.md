@@ -46,7 +46,11 @@ Whole macro, `signoff sim signoff/tatsi.toml drive --corner tt --samples 0 --at 
 cseries_uf=0 -j 2` (two 25.03 us decks side by side, no chgtol in [spice]): imean_ua 30.154 and
 30.297 (vccset 5.0), halfdev_pct 3.16 and 3.25; 116.5 s and 122.2 s wall in two runs, 4.7-4.9 s a
 simulated us, with drive.sp's 2 ns step. The same with its step at 5 ns (drive.sp changed for that run
-only): 30.152 / 30.332 uA, 3.04 / 3.16 %, 97.0 s, 3.9 s a us. Before: 135.5 s, 5.4 s a us.
+only): 30.152 / 30.332 uA, 3.04 / 3.16 %, 97.0 s, 3.9 s a us. Before: 135.5 s, 5.4 s a us, with
+chgtol 1e-16. The gain is the options', not this block's: the 20 kOhm deck of that run, by ngspice
+alone with the 216-transistor block (commit ee1878e, chgtol dropped) and with this one, side by side
+with 2 ns steps: 87.6 s and 92.5 s of CPU, 71,508 and 74,307 iterations, 19,625 and 19,198 time points.
+Wall times of runs started apart moved by up to 20 % with the machine's load (four designers).
 
 Not reached: 150 transistors. Storage takes 149: synchroniser 34 (two static flops, T with its
 reset), the flops U1, U2, P1, P2 40, the flag flop F 20, the four counter stages with their clears and
