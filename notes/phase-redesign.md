@@ -51,6 +51,10 @@ chgtol 1e-16. The gain is the options', not this block's: the 20 kOhm deck of th
 alone with the 216-transistor block (commit ee1878e, chgtol dropped) and with this one, side by side
 with 2 ns steps: 87.6 s and 92.5 s of CPU, 71,508 and 74,307 iterations, 19,625 and 19,198 time points.
 Wall times of runs started apart moved by up to 20 % with the machine's load (four designers).
+At the other corners, `signoff sim signoff/tatsi.toml drive --corner ff_hot,ss_cold --samples 0 --at
+rload=20e3 --at cseries_uf=0 -j 2` (default chgtol, 2 ns): imean_ua 30.078 / 30.341 (ff_hot, vccset 5.0)
+and 30.160 / 30.300 (ss_cold), halfdev_pct 4.35 / 4.44 and 2.05 / 2.04, every drive row met; the
+discharge failure of notes/phase-charge-tolerance.md does not come back.
 
 Not reached: 150 transistors. Storage takes 149: synchroniser 34 (two static flops, T with its
 reset), the flops U1, U2, P1, P2 40, the flag flop F 20, the four counter stages with their clears and
