@@ -136,7 +136,7 @@ nor2('MDR', 'U', 'U2', 'DRST', 0.84, 2.0, note='DRST = NOT(U + U2), 1 in reset; 
 
 # outputs to tatsi_out: DSk falls with Pk; STk follows Pk through an RC (res_high_po into a MIM, the same for
 # both edges) read by an inverter with its threshold near VDD/2; DSk rises once STk, delayed by a second,
-# smaller RC, has fallen. The RCs move the other way from the transistors over the corners (low R and C
+# larger RC, has fallen. The RCs move the other way from the transistors over the corners (low R and C
 # with slow devices, high with fast ones), so the delays spread less than a gate's.
 WBN, WBP = 0.42, 1.26   # inverter with its threshold near VDD/2 (hvt pfet about a third of the nfet)
 for k in ('1', '2'):
@@ -145,8 +145,8 @@ for k in ('1', '2'):
     cap('CSA'+k, 'ra'+k, 5.0)
     inv('MSA'+k, 'ra'+k, 'sa'+k, WBN, WBP, note='reads the RC at about VDD/2')
     nor2('MSO'+k, 'sa'+k, 'RST', st, 1.0, 3.0, note='%s, 0 at once in reset; level shifter input and internal loads' % st)
-    res('RSB'+k, st, 'rb'+k, 32, note='30 kOhm x 25 fF: the DS lag')
-    cap('CSB'+k, 'rb'+k, 3.5)
+    res('RSB'+k, st, 'rb'+k, 66, note='62 kOhm x 180 fF: DS lags ST by about 10 ns, so the leaving source\'s tail reaches ELEC through SO')
+    cap('CSB'+k, 'rb'+k, 9.5)
     inv('MSB'+k, 'rb'+k, 'sb'+k, WBN, WBP)
     inv('MSC'+k, 'sb'+k, 'sc'+k)
     nor2('MDS'+k, p, 'sc'+k, ds, 1.0, 2.0, note='%s = NOT(%s + %s delayed): falls first, rises last, 1 in reset' % (ds, p, st))
