@@ -1,236 +1,261 @@
-* comp: one tatsi_sacomp between the adaptor's source impedances, scaled to one comparator's share
-* of the product (seven comparators share VFB, so capacitances / 7 and resistances x 7):
-* INP: divider share, Ctop 3 pF / 7 from ELEC, Cbot 6 pF / 7 less this comparator's input; ELEC
-*   driven through 10 kOhm x 7 with 2 pF / 7 on ELEC (an estimate of the electrode node: output
-*   switches, ground switch, pad). A bench switch (the product's RST and ELEC rise) sets INP from a
-*   source and opens 100 ns before each decision, so INP floats during the decision as VFB does.
-* INN: ladder tap, 50 kOhm (the middle tap's Thevenin resistance) and the ladder's 1.03 pF.
-* STRB: 100 ns high every 800 ns (the tap settles to 1e-5 between decisions), from a kit inverter
-*   with 1 ns input edges.
-* For each input common mode (0.3, 0.6, 0.9 V) a bisection on the first decision finds the
-*   input-referred offset (one mismatch sample a run), once from ideal sources and once from the
-*   real ones: the difference is the kickback's effect on the decision. Then decisions at -20 mV,
-*   +1 mV and -1 mV from the offset give the decision time, the held Q, the differential kickback
-*   at the inputs and the static current.
-* A second instance x2 takes a slow input ramp (1 mV/ns) for the input capacitance.
+* comp: tatsi_sacomp between its real neighbours, one comparator's share of the macro (seven share VFB,
+* so the divider's capacitances / 7 and resistances x 7), three at once on the ladder's taps 1, 4, 7
+* (0.3, 0.6, 0.9 V):
+* INP: Ctop / 7 (0.43 pF MIM) from its ELEC, the Cbot trim / 7 (31 fF MIM) and a reset switch as
+*   tatsi_cdiv's RST to VSS; the comparator's own hold completes Cbot. ELEC is the macro's light node,
+*   0.2 pF / 7, behind 7 x 50 kOhm, stepped from 0 by a source with 10 ns edges.
+* INN: tatsi_ladder itself (VREFL 1.0 V through 10 Ohm), whose tap capacitor and resistance it sees.
+* SMP, STRB, DRST: kit inverters, 1 ns input edges. A decision: DRST falls (RST opens) at 50 ns, ELEC
+*   steps at 100 ns, SMP falls at 1200 ns (INP settled to 1e-4), STRB rises 5 ns later for 100 ns.
+* Per comparator and mismatch sample: a bisection on the ELEC level finds the offset, INP - INN at the
+* sample where Q changes (its kick, the gates' charge and the TG's injection included). Then two
+* decisions each with two samples, -20 mV then +1 mV and +20 mV then -1 mV about the offset (ELEC moves
+* between them, SMP closed): the decision time at 1 mV (STRB to Q at VDD/2), Q held 1.4 us after
+* STRB, the differential kickback at the decision (largest change of HP - HN from STRB to the
+* resolution, O1 and O2 0.18 V apart), ELEC's move from the sample to the end of STRB, and VDD's
+* current 1.1..1.5 us after a decision (the tail node's decay is over by then). A fourth comparator
+* stays reset (SMP high, STRB low) with a 0.9 V step on INP: its gates on VFB (charge drawn from INP,
+* less a bare hold capacitor's) and its reset-state current.
 
-vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
+vrefl vreflsrc 0 1.0
+rrefl vreflsrc vrefl 10
+xlad vrefl 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tatsi_ladder
 
-* STRB driver: kit inverter fed with 1 ns edges
-vstb stbin 0 pulse({vdd} 0 99n 1n 1n 99n 800n)
-xdrv stbin 0 0 vdrv vdrv strb sky130_fd_sc_hd__inv_2
+* controls; each inverter inverts its input (time axis in ns, one decision or two)
+vsmp smpin 0 pwl(0 0 1199n 0 1200n {vdd} 1349n {vdd} 1350n 0 2399n 0 2400n {vdd})
+xsmp smpin 0 0 vdrv vdrv smp sky130_fd_sc_hd__inv_1
+vstb stbin 0 pwl(0 {vdd} 1204n {vdd} 1205n 0 1304n 0 1305n {vdd} 2404n {vdd} 2405n 0 2504n 0 2505n {vdd})
+xstb stbin 0 0 vdrv vdrv strb sky130_fd_sc_hd__inv_2
+vdrs drsin 0 pwl(0 0 49n 0 50n {vdd})
+xdrs drsin 0 0 vdrv vdrv drst sky130_fd_sc_hd__inv_1
 
-* INP: divider share; ELEC at 0 V (a DC level on ELEC only moves INP, which the switch sets)
-vel elec0 0 0
-rel elec0 elec 70k
-celec elec 0 0.286p
-ctop elec inp 0.4286p
-cbot inp 0 0.81p
-* INP source: vpdc (common mode plus offset, altered) in series with the overdrive steps
-vpdc pdc 0 0.6
-vpst pin pdc pwl(0 -0.020 250n -0.020 260n 0.001 1100n 0.001 1110n -0.001)
-* bench switch: closed 0-50 ns, 250-800 ns, 1050-1600 ns; open around each decision
-vsw swc 0 pwl(0 1 50n 1 51n 0 250n 0 251n 1 800n 1 801n 0 1050n 0 1051n 1 1600n 1 1601n 0)
-ssw pin inp swc 0 swbench
-.model swbench sw vt=0.5 vh=0.1 ron=1k roff=1e15
-* ideal drive for the reference bisection: vid = 1 ties INP to its source (and rtap is set to 1 Ohm)
-vid swi 0 0
-sid pin inp swi 0 swideal
-.model swideal sw vt=0.5 vh=0.1 ron=1 roff=1e15
-
-* INN: ladder tap
-vtap tap 0 0.6
-rtap tap inn 50k
-ctap inn 0 1.03p
-
-x1 vdd 0 inp inn strb q tatsi_sacomp
-cq q 0 5f
-
-* input capacitance: x2 with a slow ramp on INP, reset (STRB low) then decided (STRB high)
+* one divider share a comparator: ELEC source (level ea, then eb), 7 x 50 kOhm, 0.2 pF / 7
+.param ea1 = 0.9 eb1 = 0.9 ea2 = 1.8 eb2 = 1.8 ea3 = 2.7 eb3 = 2.7
+vel1 e1s 0 pwl(0 0 100n 0 110n {ea1} 1400n {ea1} 1410n {eb1})
+rel1 e1s el1 350k
+cel1 el1 0 28.6f
+xct1 el1 inp1 sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45
+xcb1 inp1 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xrs1 inp1 drst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdd1 vdd1 0 {vdd}
+x1 vdd1 0 inp1 tap1 smp strb q1 tatsi_sacomp
+vel2 e2s 0 pwl(0 0 100n 0 110n {ea2} 1400n {ea2} 1410n {eb2})
+rel2 e2s el2 350k
+cel2 el2 0 28.6f
+xct2 el2 inp2 sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45
+xcb2 inp2 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xrs2 inp2 drst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 vdd2 vdd2 0 {vdd}
-vs2 s2in 0 pwl(0 {vdd} 750n {vdd} 751n 0)
-xdrv2 s2in 0 0 vdd2 vdd2 strb2 sky130_fd_sc_hd__inv_2
-vr2 r2 0 pwl(0 0.3 100n 0.3 700n 0.9 800n 0.9 1400n 0.3)
-vam2 r2 inp2 0
-x2 vdd2 0 inp2 inn2 strb2 q2 tatsi_sacomp
-vn2 inn2 0 0.6
+x2 vdd2 0 inp2 tap4 smp strb q2 tatsi_sacomp
+vel3 e3s 0 pwl(0 0 100n 0 110n {ea3} 1400n {ea3} 1410n {eb3})
+rel3 e3s el3 350k
+cel3 el3 0 28.6f
+xct3 el3 inp3 sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45
+xcb3 inp3 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xrs3 inp3 drst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vdd3 vdd3 0 {vdd}
+x3 vdd3 0 inp3 tap7 smp strb q3 tatsi_sacomp
+* Q loads: a tatsi_vccsel flop input
+cq1 q1 0 3f
+cq2 q2 0 3f
+cq3 q3 0 3f
 
-.tran 0.05n 220n
+* reset-state comparator: INP steps 0 -> 0.9 V at 100 ns (10 ns edge) through an ammeter; a bare
+* hold capacitor of the same size on the same step
+vdd4 vdd4 0 {vdd}
+xsm4 0 0 0 vdd4 vdd4 smp4 sky130_fd_sc_hd__inv_1
+xst4 vdd4 0 0 vdd4 vdd4 strb4 sky130_fd_sc_hd__inv_1
+vr4 r4 0 pwl(0 0 100n 0 110n 0.9)
+vam4 r4 inp4 0
+x4 vdd4 0 inp4 tap4 smp4 strb4 q4 tatsi_sacomp
+vam5 r4 inp5 0
+xch5 inp5 0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+
+.tran 0.1n 1300n
 
 .control
-set dmaxp = 0
-set dmaxn = 0
-set kavg = 0
-set kpk = 0
-set kos = 0
-set kcm = 0
-set ires = 0
-set ieval = 0
-set qhlo = 0
-set qhhi = 10
-set odmin = 1
-set vosmax = 0
-foreach cm 0.3 0.6 0.9
-  alter vtap dc = $cm
-  * bisections for the offset (Q = 1 when INP - INN > vos): ideal sources, then the real ones
-  foreach mode 1 0
-    alter vid dc = $mode
-    if $mode = 1
-      alter rtap r = 1
+* persistent figures live in the const plot; each run's values come over by string variables
+compose cm values 0.3 0.6 0.9
+compose lo values -0.04 -0.04 -0.04
+compose hi values 0.04 0.04 0.04
+compose dlo values 0 0 0
+compose dhi values 0 0 0
+compose rat values 0.33 0.33 0.33
+let tdmax = 0
+let kbmax = 0
+let emax = 0
+let qhhi = 10
+let qhlo = 0
+let iheld = 0
+* calibration: each share's ratio INP/ELEC at the sample, ELEC at 3 x its tap; x4's reset figures
+tran 0.1n 1300n
+meas tran i1 find v(inp1) at=1199n
+meas tran i2 find v(inp2) at=1199n
+meas tran i3 find v(inp3) at=1199n
+meas tran qr4 integ i(vam4) from=50n to=1250n
+meas tran qr5 integ i(vam5) from=50n to=1250n
+meas tran ir4 avg i(vdd4) from=900n to=1250n
+let vhh = v(vdd1)[0]/2
+set vh = "$&vhh"
+set rs = "$&i1 $&i2 $&i3"
+let gg = abs(qr4 - qr5)/0.9*1e15
+let iir = abs(ir4)*1e9
+set gates = "$&gg"
+set ires = "$&iir"
+setplot const
+compose rat values $rs
+let rat = rat/(cm*3)
+destroy all
+* bisection on INP - tap, -40..+40 mV, through each share's ratio: Q = 1 above the offset
+repeat 12
+  let mid = (lo + hi)/2
+  let ev = (cm + mid)/rat
+  let e1 = ev[0]
+  let e2 = ev[1]
+  let e3 = ev[2]
+  alterparam ea1 = $&e1
+  alterparam eb1 = $&e1
+  alterparam ea2 = $&e2
+  alterparam eb2 = $&e2
+  alterparam ea3 = $&e3
+  alterparam eb3 = $&e3
+  reset
+  tran 0.1n 1300n
+  meas tran qq1 find v(q1) at=1299n
+  meas tran qq2 find v(q2) at=1299n
+  meas tran qq3 find v(q3) at=1299n
+  meas tran d1 find v(inp1) at=1199n
+  meas tran d2 find v(inp2) at=1199n
+  meas tran d3 find v(inp3) at=1199n
+  meas tran n1 find v(tap1) at=1199n
+  meas tran n2 find v(tap4) at=1199n
+  meas tran n3 find v(tap7) at=1199n
+  set qs = "$&qq1 $&qq2 $&qq3"
+  set ds = "$&d1 $&d2 $&d3"
+  set ns = "$&n1 $&n2 $&n3"
+  setplot const
+  compose qq values $qs
+  compose dd values $ds
+  compose nn values $ns
+  let dd = dd - nn
+  let up = qq gt $vh
+  let hi = up*mid + (1 - up)*hi
+  let lo = up*lo + (1 - up)*mid
+  let dhi = up*dd + (1 - up)*dhi
+  let dlo = up*dlo + (1 - up)*dd
+  destroy all
+end
+* offset: INP - INN at the sample, midway between the last decisions on either side (1 V where the
+* bisection never saw one side)
+let vmid = (lo + hi)/2
+let seen = (dlo ne 0)*(dhi ne 0)
+let vos = seen*(dlo + dhi)/2 + (1 - seen)
+let offset_lo_mv = vos[0]*1000
+let offset_mv = vos[1]*1000
+let offset_hi_mv = vos[2]*1000
+echo "offset_lo_mv = $&offset_lo_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_hi_mv = $&offset_hi_mv"
+* decisions at 1 mV about the offset, each after one at 20 mV the other way
+foreach sg 1 -1
+  let ea = (cm + vmid - $sg*0.020)/rat
+  let eb = (cm + vmid + $sg*0.001)/rat
+  let a1 = ea[0]
+  let a2 = ea[1]
+  let a3 = ea[2]
+  let b1 = eb[0]
+  let b2 = eb[1]
+  let b3 = eb[2]
+  alterparam ea1 = $&a1
+  alterparam eb1 = $&b1
+  alterparam ea2 = $&a2
+  alterparam eb2 = $&b2
+  alterparam ea3 = $&a3
+  alterparam eb3 = $&b3
+  reset
+  tran 0.1n 4000n
+  meas tran tsr when v(strb)=$vh rise=2
+  let tpre = tsr - 1e-9
+  let tend = tsr + 100e-9
+  meas tran tsm when v(smp)=$vh fall=2
+  let tsm0 = tsm - 1e-9
+  let k = 1
+  set line = ""
+  while k le 3
+    if k = 1
+      let qv = v(q1)
+      let dv = v(x1.hp) - v(x1.hn)
+      let ov = abs(v(x1.o1) - v(x1.o2))
+      let ev = v(el1)
+      let iv = i(vdd1)
+    end
+    if k = 2
+      let qv = v(q2)
+      let dv = v(x2.hp) - v(x2.hn)
+      let ov = abs(v(x2.o1) - v(x2.o2))
+      let ev = v(el2)
+      let iv = i(vdd2)
+    end
+    if k = 3
+      let qv = v(q3)
+      let dv = v(x3.hp) - v(x3.hn)
+      let ov = abs(v(x3.o1) - v(x3.o2))
+      let ev = v(el3)
+      let iv = i(vdd3)
+    end
+    if $sg = 1
+      meas tran td when qv=$vh rise=1 td=$&tsr
     else
-      alter rtap r = 50k
+      meas tran td when qv=$vh fall=1 td=$&tsr
     end
-    set lo = -0.03
-    set hi = 0.03
-    repeat 12
-      let vp = $cm + ($lo + $hi)/2 + 0.020
-      alter vpdc dc = $&vp
-      tran 0.05n 215n
-      let mid = ($lo + $hi)/2
-      let vh = v(vdd)[0]/2
-      let qq = v(q)[length(v(q)) - 1]
-      if qq > vh
-        set hi = "$&mid"
-      else
-        set lo = "$&mid"
-      end
-      destroy all
+    let tdk = td - tsr
+    meas tran tres when ov=0.18 rise=1 td=$&tsr
+    meas tran dv0 find dv at=$&tpre
+    let w = (time ge tsr)*(time le tres)
+    let kb = vecmax(abs(dv - dv0)*w)
+    meas tran e0 find ev at=$&tsm0
+    let we = (time ge tsm0)*(time le tend)
+    let em = vecmax(abs(ev - e0)*we)
+    meas tran qh find qv at=3900n
+    meas tran ih avg iv from=3600n to=3990n
+    let aih = abs(ih)
+    echo "  tap $&k sign $sg: decision $&tdk s, kick $&kb V, elec $&em V, q $&qh V, i $&ih A"
+    set line = "$line $&tdk $&kb $&em $&qh $&aih"
+    let k = k + 1
+  end
+  setplot const
+  compose r values $line
+  let n = 0
+  while n lt 3
+    let tdmax = tdmax*(tdmax ge r[5*n]) + r[5*n]*(r[5*n] gt tdmax)
+    let kbmax = kbmax*(kbmax ge r[5*n+1]) + r[5*n+1]*(r[5*n+1] gt kbmax)
+    let emax = emax*(emax ge r[5*n+2]) + r[5*n+2]*(r[5*n+2] gt emax)
+    if $sg = 1
+      let qhhi = qhhi*(qhhi le r[5*n+3]) + r[5*n+3]*(r[5*n+3] lt qhhi)
+    else
+      let qhlo = qhlo*(qhlo ge r[5*n+3]) + r[5*n+3]*(r[5*n+3] gt qhlo)
     end
-    if $mode = 1
-      let vosi = ($lo + $hi)/2
-      set vosid = "$&vosi"
-    end
-  end
-  let vos = ($lo + $hi)/2
-  let vosmv = vos*1000
-  let kosmv = abs(vos - $vosid)*1000
-  if $cm = 0.3
-    echo "offset_lo_mv = $&vosmv"
-  end
-  if $cm = 0.6
-    echo "offset_mv = $&vosmv"
-  end
-  if $cm = 0.9
-    echo "offset_hi_mv = $&vosmv"
-  end
-  if kosmv > $kos
-    set kos = "$&kosmv"
-  end
-  if abs(vosmv) > $vosmax
-    let avos = abs(vosmv)
-    set vosmax = "$&avos"
-  end
-  * decisions at -20 mV (a defined start), +1 mV, -1 mV about the offset (vpst)
-  let vp = $cm + vos
-  alter vpdc dc = $&vp
-  tran 0.05n 1900n
-  let vos = ($lo + $hi)/2
-  let vh = v(vdd)[0]/2
-  let vd = v(inp) - v(inn) - vos
-  meas tran odp find vd at=895n
-  meas tran odn find vd at=1695n
-  meas tran tdp trig v(strb) val=$&vh rise=1 td=880n targ v(q) val=$&vh rise=1 td=880n
-  meas tran tdn trig v(strb) val=$&vh rise=1 td=1680n targ v(q) val=$&vh fall=1 td=1680n
-  meas tran qhi find v(q) at=1600n
-  meas tran qlo find v(q) at=1890n
-  meas tran ir avg i(vdd) from=500n to=890n
-  * kickback: change of the differential input from STRB rising to the StrongARM's resolution
-  * (O1 and O2 apart by VDD/2), the interval in which it can move the decision: its mean (what
-  * the integrating input pair responds to) and its peak
-  let o12 = abs(v(x1.o1) - v(x1.o2))
-  meas tran tr1 when o12=$&vh rise=1 td=880n
-  meas tran tr2 when o12=$&vh rise=1 td=1680n
-  let dk1 = vd - odp
-  let dk2 = vd - odn
-  meas tran ka1 avg dk1 from=899n to=$&tr1
-  meas tran ka2 avg dk2 from=1699n to=$&tr2
-  let w1 = (time ge 899e-9) * (time le tr1)
-  let w2 = (time ge 1699e-9) * (time le tr2)
-  let kp1 = vecmax(abs(dk1) * w1)
-  let kp2 = vecmax(abs(dk2) * w2)
-  let vcmk = (v(inp) + v(inn))/2
-  meas tran cm0 find vcmk at=895n
-  let kc = vecmax(abs(vcmk - cm0) * w1)
-  let ka = abs(ka1)
-  if abs(ka2) > ka
-    let ka = abs(ka2)
-  end
-  let kp = kp1
-  if kp2 > kp
-    let kp = kp2
-  end
-  let air = abs(ir)
-  let aodp = abs(odp)
-  let aodn = abs(odn)
-  echo "  cm $cm: vos $&vos ideal $vosid tdp $&tdp tdn $&tdn kick avg $&ka peak $&kp cm $&kc od $&odp $&odn q $&qhi $&qlo i $&ir"
-  if ka > $kavg
-    set kavg = "$&ka"
-  end
-  if kp > $kpk
-    set kpk = "$&kp"
-  end
-  if kc > $kcm
-    set kcm = "$&kc"
-  end
-  if tdp > $dmaxp
-    set dmaxp = "$&tdp"
-  end
-  if tdn > $dmaxn
-    set dmaxn = "$&tdn"
-  end
-  if air > $ires
-    set ires = "$&air"
-  end
-  if qhi < $qhhi
-    set qhhi = "$&qhi"
-  end
-  if qlo > $qhlo
-    set qhlo = "$&qlo"
-  end
-  if aodp < $odmin
-    set odmin = "$&aodp"
-  end
-  if aodn < $odmin
-    set odmin = "$&aodn"
-  end
-  if $cm = 0.6
-    meas tran qr integ i(vam2) from=100n to=700n
-    meas tran qe integ i(vam2) from=800n to=1400n
-    let cin_reset_ff = qr/0.6*1e15
-    let cin_eval_ff = -qe/0.6*1e15
-    echo "cin_reset_ff = $&cin_reset_ff"
-    echo "cin_eval_ff = $&cin_eval_ff"
-    * x2 has held its decision for 850 ns by 1600 ns
-    meas tran ie avg i(vdd2) from=1600n to=1890n
-    let aie = abs(ie)
-    set ieval = "$&aie"
+    let iheld = iheld*(iheld ge r[5*n+4]) + r[5*n+4]*(r[5*n+4] gt iheld)
+    let n = n + 1
   end
   destroy all
 end
-let decide_pos_ns = $dmaxp*1e9
-let decide_neg_ns = $dmaxn*1e9
-let kickback_mv = $kavg*1000
-let kick_peak_mv = $kpk*1000
-let kick_offset_mv = $kos
-let kick_cm_mv = $kcm*1000
-let istatic_reset_na = $ires*1e9
-let istatic_eval_na = $ieval*1e9
-let overdrive_min_mv = $odmin*1000
-let q_held_high_v = $qhhi
-let q_held_low_v = $qhlo
-let offset_max_mv = $vosmax
-echo "offset_max_mv = $&offset_max_mv"
-echo "decide_pos_ns = $&decide_pos_ns"
-echo "decide_neg_ns = $&decide_neg_ns"
-echo "overdrive_min_mv = $&overdrive_min_mv"
+let decide_ns = tdmax*1e9
+let kickback_mv = kbmax*1000
+let elec_strobe_mv = emax*1000
+let q_held_high_v = qhhi
+let q_held_low_v = qhlo
+let istatic_held_na = iheld*1e9
+let vosmax = vecmax(abs(vos))*1000
+echo "offset_max_mv = $&vosmax"
+echo "decide_ns = $&decide_ns"
+echo "kickback_mv = $&kickback_mv"
+echo "elec_strobe_mv = $&elec_strobe_mv"
 echo "q_held_high_v = $&q_held_high_v"
 echo "q_held_low_v = $&q_held_low_v"
-echo "kickback_mv = $&kickback_mv"
-echo "kick_peak_mv = $&kick_peak_mv"
-echo "kick_offset_mv = $&kick_offset_mv"
-echo "kick_cm_mv = $&kick_cm_mv"
-echo "istatic_reset_na = $&istatic_reset_na"
-echo "istatic_eval_na = $&istatic_eval_na"
+echo "gates_on_vfb_ff = $gates"
+echo "istatic_reset_na = $ires"
+echo "istatic_held_na = $&istatic_held_na"
 .endc
 .end
