@@ -9,8 +9,9 @@ TAPk = VREFL (2 + k)/10 = 0.3 .. 0.9 V; equal segments, so the taps do not depen
 Rseg = 325 (L + 0.25)/W + 346/(W + 0.16) = 24.5 kOhm (W = 1.41, L = 105.0 um); total 245 kOhm: 4.1 uA at tt,
 under 5 uA at the low resistance corner (-15%) and 0 C (-1.5%)
 mismatch 2.06%/sqrt(WL) a segment = 0.17%: tap sigma under 0.1%
-Ctap = the capacitance that VFB shows a comparator within a decision (about 2 ns): (Cbot + Ctop Celec/(Ctop + Celec))/7
-with ELEC at an estimated 2 pF: (6 + 1.2)/7 = 1.03 pF, so that the kickback is common-mode; tap time constant 22..60 kOhm x 1.03 pF} -40 -520 0 0 0.28 0.28 {}
+Ctap = 0.80 pF, the unit of the comparators' hold capacitors: the kick now lands on the hold (HN), not on the tap;
+at SMP's fall the INN gate's charge splits about evenly between tap and hold; HN's reconnection at the pulse's end settles
+with 22..60 kOhm x (Ctap + Ch) = 0.1 us, long before the next sample} -40 -520 0 0 0.28 0.28 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=VREFL}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {opin.sym} -300 -120 0 0 {name=p3 lab=TAP1}
@@ -120,31 +121,31 @@ C {lab_pin.sym} 1540 -130 0 1 {name=l28 lab=VREFL}
 C {lab_pin.sym} 1540 -70 0 1 {name=l29 lab=TAP7}
 C {lab_pin.sym} 1520 -100 0 0 {name=l30 lab=VSS}
 T {segment 10: W 1.41 for matching} 1480 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=C1 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l31 lab=TAP1}
 C {lab_pin.sym} 100 230 0 1 {name=l32 lab=VSS}
-T {TAP1 decoupling 1026 fF} 40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP1 decoupling 797 fF, the same unit as the hold} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l33 lab=TAP2}
 C {lab_pin.sym} 320 230 0 1 {name=l34 lab=VSS}
-T {TAP2 decoupling 1026 fF} 260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 200 0 0 {name=C3 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP2 decoupling 797 fF, the same unit as the hold} 260 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 200 0 0 {name=C3 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l35 lab=TAP3}
 C {lab_pin.sym} 540 230 0 1 {name=l36 lab=VSS}
-T {TAP3 decoupling 1026 fF} 480 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C4 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP3 decoupling 797 fF, the same unit as the hold} 480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C4 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 170 0 1 {name=l37 lab=TAP4}
 C {lab_pin.sym} 760 230 0 1 {name=l38 lab=VSS}
-T {TAP4 decoupling 1026 fF} 700 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C5 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP4 decoupling 797 fF, the same unit as the hold} 700 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C5 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l39 lab=TAP5}
 C {lab_pin.sym} 980 230 0 1 {name=l40 lab=VSS}
-T {TAP5 decoupling 1026 fF} 920 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C6 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP5 decoupling 797 fF, the same unit as the hold} 920 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=C6 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 1 {name=l41 lab=TAP6}
 C {lab_pin.sym} 1200 230 0 1 {name=l42 lab=VSS}
-T {TAP6 decoupling 1026 fF} 1140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=C7 model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
+T {TAP6 decoupling 797 fF, the same unit as the hold} 1140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 200 0 0 {name=C7 model=cap_mim_m3_1 W=19.8 L=19.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l43 lab=TAP7}
 C {lab_pin.sym} 1420 230 0 1 {name=l44 lab=VSS}
-T {TAP7 decoupling 1026 fF} 1360 250 0 0 0.2 0.2 {}
+T {TAP7 decoupling 797 fF, the same unit as the hold} 1360 250 0 0 0.2 0.2 {}
