@@ -5,10 +5,32 @@
 the review's "VFB within 0..1.98 V" (R2). The code (7) and the high side (1.685 V at most) are
 right.
 
-**Cause.** Not traced yet. The minimum is taken over the whole run; candidates are the
-comparators' common-mode kickback at STRB (73-145 mV at the inputs in the comparator bench) and
-the charge that the reset switch injects into VFB when DRST falls. The drive plot at 50 kOhm
-shows a 2 uA step on ELEC at the strobe, which the kickback through Ctop would explain.
+**Trace.** The open bench's deck at tt, first-cut blocks (`signoff sim signoff/tatsi.toml open
+--corner tt`, then the same run.sp with VFB, ELEC, DRST, IDLE, STRB and a comparator's tail
+saved, run by hand outside the repository). Minimum -16.48 mV at 2.0048 us, in the first pulse.
+VFB and ELEC at each event of the pulse start:
 
-**Fix.** Open: the row stays pending until the dip is located and removed (for example a
-dummy switch against the reset switch's injection, or less kickback); the limit stays 0 V.
+| time (us) | event | VFB (mV) | ELEC (mV) |
+|---|---|---|---|
+| 1.601 | DRST falls: RST opens and injects its channel charge | -1.0 | 0 |
+| 1.801 | IDLE falls: the ELEC ground switch opens and injects | -1.8 | -2.3 |
+| 1.9014 | mid-phase CLK edge: DS1 falls, SO1 closes into the floating ELEC | +4.4, then -16.0 | +16, then -45 |
+| 2.005 | ST1 rises 100 ns later, 30 uA charges ELEC | recovers | recovers |
+| 6.10 | STRB (first-cut comparators, VFB at 1.66 V) | +0.7, -0.4 | +2.1, -2.2 |
+
+**Cause.** Not the reset switch (-1.0 mV), not the ground switch (-0.8 mV more) and not the
+strobe (about 1 mV): the first closing of an output switch in a pulse. SO1 is a transmission
+gate (g5v0d10v5 NMOS 4/0.5 and PMOS 8/0.5) whose gates swing 0/VCC, 5 V here; the PMOS half,
+twice as wide, pulls more charge out of ELEC through its overlap and channel than the NMOS puts
+in, and B1 has just been released from its park switch. With an open electrode ELEC floats (about
+2.5 pF with the divider), so it steps -45 mV and stays there until ST1 turns the source on; VFB
+shows a third of it. The divider only reports a real ELEC excursion.
+
+**Fix.** Not in the adaptor: either keep the ELEC ground switch (and the park switches) closed
+until the arriving half's SO has closed at the pulse's first edge, so that IDLE falls between
+DS1's fall and ST1's rise (tatsi_phase), or balance SO's charge in tatsi_out. The new phase timing
+(DSk falls 2..5 ns before STk rises) leaves room for the first. What the adaptor adds itself was
+made smaller: RST is now 0.42/1 (was 0.42/4), and injects -0.26 mV into VFB instead of -1.0 mV
+(bench divider, tt). With the comparators' holds the comparator inputs no longer sit on VFB after
+the sample, so the dip cannot reach a decision either. The row stays pending until the phase or
+output-stage change lands and the open bench is rerun; its limit stays 0 V.
