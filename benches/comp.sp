@@ -75,13 +75,15 @@ xch5 inp5 0 sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 .tran 0.1n 1300n
 
 .control
-* persistent figures live in the const plot; each run's values come over by string variables
+* persistent figures live in the const plot; each run's values come over by string variables, raised
+* so that no list holds a minus sign (compose reads "a -b" as a difference): Q by 10 V, INP - tap in
+* mV by 100
 compose cm values 0.3 0.6 0.9
-compose lo values -0.04 -0.04 -0.04
-compose hi values 0.04 0.04 0.04
-compose dlo values 0 0 0
-compose dhi values 0 0 0
-compose rat values 0.33 0.33 0.33
+let zz = cm*0
+let lo = zz - 0.04
+let hi = zz + 0.04
+let dlo = zz
+let dhi = zz
 let tdmax = 0
 let kbmax = 0
 let emax = 0
@@ -131,14 +133,19 @@ repeat 12
   meas tran n1 find v(tap1) at=1199n
   meas tran n2 find v(tap4) at=1199n
   meas tran n3 find v(tap7) at=1199n
-  set qs = "$&qq1 $&qq2 $&qq3"
-  set ds = "$&d1 $&d2 $&d3"
-  set ns = "$&n1 $&n2 $&n3"
+  let p1 = qq1 + 10
+  let p2 = qq2 + 10
+  let p3 = qq3 + 10
+  let r1 = (d1 - n1)*1000 + 100
+  let r2 = (d2 - n2)*1000 + 100
+  let r3 = (d3 - n3)*1000 + 100
+  set qs = "$&p1 $&p2 $&p3"
+  set ds = "$&r1 $&r2 $&r3"
   setplot const
   compose qq values $qs
   compose dd values $ds
-  compose nn values $ns
-  let dd = dd - nn
+  let qq = qq - 10
+  let dd = (dd - 100)/1000
   let up = qq gt $vh
   let hi = up*mid + (1 - up)*hi
   let lo = up*lo + (1 - up)*mid
@@ -204,10 +211,16 @@ foreach sg 1 -1
       let ev = v(el3)
       let iv = i(vdd3)
     end
-    if $sg = 1
-      meas tran td when qv=$vh rise=1 td=$&tsr
-    else
-      meas tran td when qv=$vh fall=1 td=$&tsr
+    * a decision the wrong way (Q not where the 1 mV says) counts as 1 s
+    meas tran qh find qv at=3900n
+    let right = (qh gt $vh)*($sg gt 0) + (qh lt $vh)*($sg lt 0)
+    let td = tsr + 1
+    if right > 0.5
+      if $sg = 1
+        meas tran td when qv=$vh rise=1 td=$&tsr
+      else
+        meas tran td when qv=$vh fall=1 td=$&tsr
+      end
     end
     let tdk = td - tsr
     meas tran tres when ov=0.18 rise=1 td=$&tsr
@@ -217,15 +230,20 @@ foreach sg 1 -1
     meas tran e0 find ev at=$&tsm0
     let we = (time ge tsm0)*(time le tend)
     let em = vecmax(abs(ev - e0)*we)
-    meas tran qh find qv at=3900n
     meas tran ih avg iv from=3600n to=3990n
     let aih = abs(ih)
     echo "  tap $&k sign $sg: decision $&tdk s, kick $&kb V, elec $&em V, q $&qh V, i $&ih A"
-    set line = "$line $&tdk $&kb $&em $&qh $&aih"
+    let qp = qh + 10
+    set line = "$line $&tdk $&kb $&em $&qp $&aih"
     let k = k + 1
   end
   setplot const
   compose r values $line
+  let n = 0
+  while n lt 3
+    let r[5*n+3] = r[5*n+3] - 10
+    let n = n + 1
+  end
   let n = 0
   while n lt 3
     let tdmax = tdmax*(tdmax ge r[5*n]) + r[5*n]*(r[5*n] gt tdmax)

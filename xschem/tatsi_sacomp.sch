@@ -35,20 +35,20 @@ C {lab_pin.sym} 220 -450 0 1 {name=l3 lab=HP}
 C {lab_pin.sym} 180 -420 0 0 {name=l4 lab=SMP}
 C {lab_pin.sym} 220 -390 0 1 {name=l5 lab=INP}
 C {lab_pin.sym} 220 -420 0 1 {name=l6 lab=VSS}
-T {TG INP: NMOS half, LVT: passes 0..1 V at 1.62 V, 0 C} 140 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -420 0 0 {name=M12
-L=0.35
+T {TG INP: NMOS half, LVT: passes 0..1.1 V at 1.62 V, 0 C} 140 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=M12
+L=0.15
 W=0.42
 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 1 {name=l7 lab=HP}
 C {lab_pin.sym} 380 -420 0 0 {name=l8 lab=SMPB}
 C {lab_pin.sym} 420 -390 0 1 {name=l9 lab=INP}
 C {lab_pin.sym} 420 -420 0 1 {name=l10 lab=VDD}
-T {TG INP: PMOS half, LVT (L 0.35 its least): passes 0.6..1.67 V (open electrode)} 340 -370 0 0 0.2 0.2 {}
+T {TG INP: PMOS half, minimum: passes 0.9..1.67 V (open electrode) at 1.62 V, 0 C; its charge moves ELEC at the sample} 340 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -420 0 0 {name=M13
 L=0.15
 W=0.42
@@ -62,13 +62,13 @@ C {lab_pin.sym} 680 -420 0 0 {name=l12 lab=SMP}
 C {lab_pin.sym} 720 -390 0 1 {name=l13 lab=INN}
 C {lab_pin.sym} 720 -420 0 1 {name=l14 lab=VSS}
 T {TG INN: same as INP's} 640 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -420 0 0 {name=M14
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 900 -420 0 0 {name=M14
+L=0.15
 W=0.42
 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 920 -450 0 1 {name=l15 lab=HN}
 C {lab_pin.sym} 880 -420 0 0 {name=l16 lab=SMPB}
