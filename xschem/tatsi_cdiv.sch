@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {tatsi_cdiv: capacitive divider VFB = ELEC/3 for the adaptor flash, with the seven comparators' INP-side holds
-VFB/ELEC = Ctop / (Ctop + 7 Ch + Ct + Cnt),  Ctop = 2 Cu,  Cu = 2 fF/um2 (27.24 - 0.025)^2 + 0.19 fF/um 4 x 27.24 = 1.50 pF
+VFB/ELEC = Ctop / (Ctop + 7 Ch + Ct + Cnt),  Ctop = 2 Cu,  Cu = 2 fF/um2 (27.24 + 0.15 um)^2 = 1.50 pF
 Ch = 0.80 pF inside each tatsi_sacomp (on VFB while SMP is high); Cnt = 7 x (input gate in reset + transmission gate) + RST drain,
-about 0.23 pF, does not follow the MIM corner (-11%, +11.5%): the ratio moves about 0.3% each way, at ELEC about 3 V
-Ct = 0.219 pF trims the sum to 6.0 pF at typical; VFB <= 1.67 V at ELEC 5.0 V needs the ratio at most 0.2% high at ff
+about 0.21 pF, does not follow the MIM corner (2.0 fF/um2 -11% / +11.5%, edge 0.15 um -/+ 0.095 um): -0.35% at ss_cold, +0.24% at ff_hot
+Ct = 0.218 pF trims the sum to 6.0 pF at typical; VFB <= 1.67 V at ELEC 5.0 V needs the ratio at most 0.2% high at ff
 RST closed while DRST is high (between pulses, ELEC grounded); its release injects about -0.3 mV into VFB (9 pF)} -40 -620 0 0 0.28 0.28 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=ELEC}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=VFB}
@@ -25,7 +25,7 @@ T {Ctop half: 1.5 pF unit, top plate on ELEC} 260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 150 0 0 {name=C3 model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 120 0 1 {name=l5 lab=VFB}
 C {lab_pin.sym} 100 180 0 1 {name=l6 lab=VSS}
-T {Cbot trim (219 fF): with the seven 0.80 pF holds and Cnt, 6.0 pF} 40 200 0 0 0.2 0.2 {}
+T {Cbot trim (218 fF): with the seven 0.80 pF holds and Cnt, 6.0 pF} 40 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -100 0 0 {name=M1
 L=1.0
 W=0.42

@@ -8,7 +8,7 @@ T {tatsi_sacomp: track-and-hold inputs, a PMOS-input StrongARM, a NOR SR latch
 SMP high: the transmission gates are closed, HP follows INP (VFB) and HN follows INN (a ladder tap); STRB is low, the StrongARM is reset
 SMP falls: HP and HN hold; STRB rises 2..10 ns later and the pair's kick lands on two equal hold capacitors (common-mode), not on VFB or the tap
 INP > INN: M2 carries more, X2 and O2 rise first, O2 sets Q = 1; STRB low resets O1 and O2, and the latch holds Q until the next STRB
-hold: Ch = 2 fF/um2 (W - 0.025)^2 + 0.19 fF/um 4 W = 0.797 pF a side; the seven INP-side holds are most of the divider's Cbot
+hold: Ch = 2 fF/um2 (W + 0.15 um)^2 = 0.796 pF a side; the seven INP-side holds are most of the divider's Cbot
 what does not follow the MIM corner (counts in Cbot while SMP is high): input gate in reset about 30 fF, transmission gate 3 fF
 offset: pfet_01v8_lvt (inputs 0.3..0.9 V at 1.62 V), 20 um2 a device; the tail (1/0.5) limits the pair's overdrive at low inputs, where beta mismatch dominates
 no static current: tail off in reset, every other path is a leakage} -40 -620 0 0 0.28 0.28 {}
