@@ -87,7 +87,7 @@ set nso [gen nfet_g5v0d10v5 w 4 l 0.5 nf 1 guard 1 botc 0]
 set npk [gen nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 1 botc 0]
 set cb  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 3 ny 2]
 set cvb [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 3 ny 2]
-set cvc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 2 ny 2]
+set cvc [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28.7 l 28.7 nx 3 ny 2]
 
 # a terminal of an instance at (x,y): S or D stripe x, its y span; gate pad; ring side x
 proc tx {c x t} { global G; if {$t eq "S"} { return [expr {$x + $G($c,sx)}] } else { return [expr {$x - $G($c,sx)}] } }
@@ -369,7 +369,7 @@ hbar m2 $xmL $xmtR $mP2 $tw
 lassign [capinfo $cvb] btops bbots vhalf
 lassign [capinfo $cvc] ctops2 cbots2 vhalf2
 set xv1 [expr {$xc - 3.0 - 47.04}]
-set xv2 [expr {$xc + 3.0 + 31.16}]
+set xv2 [expr {$xc + 3.0 + 47.04}]
 box [um $xv1] [um $ybias] [um $xv1] [um $ybias]
 getcell $cvb child 0 0
 identify cbp

@@ -3,10 +3,9 @@
 Command benches of signoff: one corner and mismatch sample a call, in $SIGNOFF_DIR, with the
 corner's $SIGNOFF_HEADER (models, seed, parameters) and $SIGNOFF_NETLIST (the leaves).
 
-Every production trim runs at 1.8 V and 27 C into 50 kOhm, whatever the corner, in one transient:
-each step of the search alters the code's sources, lets the mirror settle and takes the mean over
-three whole periods. The code is then frozen and the corner's own VDD and temperature applied in a
-second transient, so that drift after trim stays in the figures.
+Every production trim runs at 1.8 V and 27 C into 50 kOhm, whatever the corner; the code is then
+frozen and the corner's own VDD and temperature applied in a second process, so that drift after
+trim stays in the figures.
 """
 import os
 import sys
@@ -21,9 +20,7 @@ T_TRIG = 1.03e-6
 TARGET_UA = 30.0
 TRIM_RLOAD = 50e3
 PERIOD = 400e-9                                  # both halves, one turn each
-TRIM_FIRST = T_TRIG + 4.0e-6                     # end of the first step's window
-TRIM_SETTLE = 0.8e-6                             # after a code change
-TRIM_WINDOW = 3 * PERIOD
+TRIM_WINDOW = (T_TRIG + 2.4e-6, T_TRIG + 4.4e-6) # 2 us a search step, settled (settling row)
 MEAS_WINDOW = (T_TRIG + 4e-6, T_TRIG + 24e-6)    # 20 us, as every transistor row
 ADAPTOR_LOADS = [25e3 + 10e3 * k for k in range(8)]   # 25, 35, ..., 95 kOhm
 PULSE_EVERY = 6.6e-6                             # adaptor: one pulse a load
@@ -50,13 +47,6 @@ def corner_params():
 def bench_vcc(rload, p):
     """The benches' VCC rule: min(vcc_max, 30 uA * rload + headroom), never below vcc_min."""
     return max(p["vcc_min"], min(p["vcc_max"], 30e-6 * rload + p["headroom"]))
-
-
-def code_bits(code):
-    """TRIM4..TRIM0 of a code, MSB first."""
-    if not 0 <= int(code) <= 31:
-        raise ValueError(f"trim code {code} outside 0..31")
-    return [(int(code) >> k) & 1 for k in (4, 3, 2, 1, 0)]
 
 
 def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, trig=None, save="i(vsense)"):
@@ -96,21 +86,20 @@ def mean_current(s, window):
 
 
 def production_trim(p):
-    """Successive approximation at 27 C, VDD 1.8 V, 50 kOhm, in one transient.
+    """Successive approximation at 27 C, VDD 1.8 V, 50 kOhm; returns the code and the log.
 
-    Returns the code and the log [(code, uA)]."""
+    One ngspice process for the search, one transient a step from power-up: the mirror's bias
+    line settles with a time constant near 1 us, so a step taken inside a running pulse would
+    carry the last code's history (notes/trim-steps-in-one-transient.md)."""
     vcc = bench_vcc(TRIM_RLOAD, p)
-    tstop = TRIM_FIRST + 8 * (TRIM_SETTLE + TRIM_WINDOW)
-    text = deck("production trim: 27 C, VDD 1.8 V, 50 kOhm", 1.8, vcc, TRIM_RLOAD, tstop, temp=27)
+    text = deck("production trim: 27 C, VDD 1.8 V, 50 kOhm", 1.8, vcc, TRIM_RLOAD,
+                TRIM_WINDOW[1], temp=27)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
-        t_end = [TRIM_FIRST - TRIM_SETTLE - TRIM_WINDOW]
-
         def measure_code(code):
-            for name, bit in zip(("vt4", "vt3", "vt2", "vt1", "vt0"), code_bits(code)):
-                s.cmd(f"alter {name} dc = {1.8 * bit}")
-            t_end[0] = max(t_end[0] + TRIM_SETTLE + TRIM_WINDOW, TRIM_FIRST)
-            s.advance(t_end[0])
-            return mean_current(s, (t_end[0] - TRIM_WINDOW, t_end[0]))
+            s.cmd(f"alterparam trimcode = {int(code)}")
+            s.cmd("reset")
+            s.run()
+            return mean_current(s, TRIM_WINDOW)
         result = trim.search(measure_code, target_ua=TARGET_UA, bits=5)
     return result.code, list(result.measurements.items())
 
@@ -204,8 +193,10 @@ def figures_adaptor(p, code):
             t = s.vector("time")
             t_smp = first_fall(t, s.vector("v(xtop.smp)"), 0.5 * vdd, after=t_on)
             t_s = first_rise(t, s.vector("v(xtop.strb)"), 0.5 * vdd, after=t_on)
-            vfb = float(np.interp(t_smp, t, s.vector("v(xtop.vfb)")))
-            elec = float(np.interp(t_smp, t, s.vector("v(elec)")))
+            # the divider just before the holds open (the switches' own charge comes after)
+            t_r = t_smp - 5e-9
+            vfb = float(np.interp(t_r, t, s.vector("v(xtop.vfb)")))
+            elec = float(np.interp(t_r, t, s.vector("v(elec)")))
             exp = expected_code(r)
             for j in range(1, 8):
                 v = {n: s.vector(f"v(xtop.xcmp{j}.{n})") for n in ("hp", "hn", "o1", "o2")}

@@ -82,19 +82,6 @@ def test_first_fall_after_a_time():
     assert tester.first_fall(t, v, 0.5, after=2.0) == pytest.approx(4.5)
 
 
-@pytest.mark.parametrize("code,bits", [(0, [0, 0, 0, 0, 0]), (16, [1, 0, 0, 0, 0]),
-                                       (1, [0, 0, 0, 0, 1]), (22, [1, 0, 1, 1, 0]),
-                                       (31, [1, 1, 1, 1, 1])])
-def test_code_bits_msb_first(code, bits):
-    assert tester.code_bits(code) == bits
-
-
-@pytest.mark.parametrize("code", [-1, 32])
-def test_code_bits_refuses_codes_out_of_range(code):
-    with pytest.raises(ValueError):
-        tester.code_bits(code)
-
-
 def test_adaptor_trig_gives_one_pulse_a_load_before_the_next_load_is_set():
     pwl = tester.adaptor_trig()
     vals = pwl[4:-1].split()

@@ -181,7 +181,7 @@ fb('MFK', 'FM', 'fmn', 'CK', 'CKB')
 tg('MFC', 'FM', 'fsn', 'CK', 'CKB', note='F slave (CLK high); node fsn = Fs')
 nand2('MFD', 'fsn', 'RST_N', 'FSB', note='FSB = NOT Fs, 1 in reset')
 fb('MFE', 'FSB', 'fsn', 'CKB', 'CK')
-nand2('MSM', 'FM', 'U2', 'SMP', 2.0, 3.0, note='SMP = NOT(FM U2): falls at the strobe edge, rises with DRST; 0.1 pF')
+nand2('MSM', 'FM', 'U', 'SMP', 2.0, 3.0, note='SMP = NOT(FM U): falls at the strobe edge, rises as the run ends, before IDLE grounds ELEC; 0.1 pF')
 res('RSD', 'FM', 'rd', 110, note='103 kOhm x 50 fF: FM 2-10 ns late')
 cap('CSD', 'rd', 5.0)
 inv('MSE', 'rd', 'fd2', WBN, WBP)
@@ -217,14 +217,15 @@ State at each rising edge (RST_N low forces the flop outputs as noted):
  A trigger seen at edge n: DRST falls at n, IDLE at n+1, half 1 starts at n+2; halves alternate each edge;
  after the ST2 half in which T is low, the run ends at edge m: IDLE rises at m+1, DRST at m+2.
 Outputs: STk = Pk through 62 kOhm x 50 fF, an inverter and a NOR (0 in reset);
- DSk = NOT(Pk + STk through 30 kOhm x 25 fF) (1 in reset, after STk falls).
- At a handover DSk falls with Pk, STj falls and STk rise 2-5 ns later, DSj rises 0.5-2 ns after STj falls.
+ DSk = NOT(Pk + STk through 62 kOhm x 180 fF) (1 in reset, after STk falls).
+ At a handover DSk falls with Pk, STj falls and STk rise 2-5 ns later, DSj rises about 10 ns after STj falls.
  Nothing that reaches tatsi_out moves at a falling CLK edge.
 Strobe: c3..c0 count P1 rising edges (TSPC toggle stages, one clock wire each), cleared while IDLE = 1;
  count 11 from 4.0 us after the first P1 edge. Static flag flop F (master FM on while CLK low, 0 in reset):
  FM = c3 c1 c0 + Fs U2, sampled while CLK low: FM rises at the falling edge 4.1 us after RUN rises and falls
  half a period after U2 falls; Fs = FM at each rising edge.
- SMP  = NOT(FM U2)            high in reset, idle and a pulse until 4.1 us; rises with DRST
+ SMP  = NOT(FM U)             high in reset, idle and a pulse until 4.1 us; rises at edge m, as the run ends,
+                              so the holds are back in Cbot before IDLE grounds ELEC
  STRB = FM(through 103 kOhm x 50 fF) NOT Fs    once a pulse, from 2-10 ns after SMP to the next rising edge
  EOP  = Fs NOT U2             one period after DRST rises, only after a pulse whose strobe fired''' % len(devs)
 L = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']

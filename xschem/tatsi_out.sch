@@ -109,10 +109,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=CBP model=cap_mim_m3_1 W=28.7
 C {lab_pin.sym} 60 70 0 1 {name=l31 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 60 130 0 1 {name=l32 sig_type=std_logic lab=VCC}
 T {10 pF MIM on VBP (6 units): the 20/4 units' overlap kicks it at each handover} 100 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 250 0 0 {name=CCS model=cap_mim_m3_1 W=28.7 L=28.7 MF=6 spiceprefix=X}
 C {lab_pin.sym} 60 220 0 1 {name=l33 sig_type=std_logic lab=IBC}
 C {lab_pin.sym} 60 280 0 1 {name=l34 sig_type=std_logic lab=VCC}
-T {6.7 pF MIM on VCASC (4 units); more slows its settling through MB} 100 230 0 0 0.25 0.25 {}
+T {10 pF MIM on VCASC (6 units): a smaller kick a turn outweighs the slower settling through MB} 100 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -600 0 0 {name=MPD
 L=4
 W=20

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tatsi_sacomp: track-and-hold inputs, a PMOS-input StrongARM, a NOR SR latch
+T {tatsi_sacomp: track-and-hold inputs, a PMOS-input StrongARM, inverters, a NAND SR latch
 SMP high: the transmission gates are closed, HP follows INP (VFB) and HN follows INN (a ladder tap); STRB is low, the StrongARM is reset
 SMP falls: HP and HN hold; STRB rises 2..10 ns later and the pair's kick lands on two equal hold capacitors (common-mode), not on VFB or the tap
 INP > INN: M2 carries more, X2 and O2 rise first, O2 sets Q = 1; STRB low resets O1 and O2, and the latch holds Q until the next STRB
@@ -230,13 +230,21 @@ C {lab_pin.sym} 780 200 0 0 {name=l66 lab=CKB}
 C {lab_pin.sym} 820 230 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l68 lab=VSS}
 T {reset O2} 740 250 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1100 50 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1040 30 0 0 {name=l69 lab=O1}
+C {sky130_stdcells/nand2_1.sym} 1100 50 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1040 30 0 0 {name=l69 lab=O2B}
 C {lab_pin.sym} 1040 70 0 0 {name=l70 lab=QB}
 C {lab_pin.sym} 1160 50 0 1 {name=l71 lab=Q}
-T {Q = NOR(O1, QB): O1 high clears Q} 1040 100 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1100 200 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1040 180 0 0 {name=l72 lab=O2}
+T {Q = NAND(O2B, QB): O2 high sets Q} 1040 100 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1100 200 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1040 180 0 0 {name=l72 lab=O1B}
 C {lab_pin.sym} 1040 220 0 0 {name=l73 lab=Q}
 C {lab_pin.sym} 1160 200 0 1 {name=l74 lab=QB}
-T {QB = NOR(O2, Q): O2 high sets Q; O1 and O2 on pin A alike} 1040 250 0 0 0.2 0.2 {}
+T {QB = NAND(O1B, Q): O1 high clears Q} 1040 250 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1100 350 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1060 350 0 0 {name=l75 lab=O1}
+C {lab_pin.sym} 1140 350 0 1 {name=l76 lab=O1B}
+C {sky130_stdcells/inv_1.sym} 1100 450 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1060 450 0 0 {name=l77 lab=O2}
+C {lab_pin.sym} 1140 450 0 1 {name=l78 lab=O2B}
+T {O1 and O2 each see one inverter, whatever Q holds: a latch gate on O1/O2 loads them by its state and
+makes the next decision lean to the last (47 mV at the 0.3 V tap, notes/comp-latch-memory.md)} 1040 500 0 0 0.2 0.2 {}

@@ -1,0 +1,15 @@
+# Comparator: the latch on the StrongARM's outputs made each decision lean to the last
+
+**Seen.** Adaptor bench at tt, mismatch sample 1 (`signoff sim signoff/tatsi.toml adaptor --corner
+tt --samples 2`, whole macro, extracted output stage): at 35 kOhm the comparator on the 0.3 V tap
+decided 0 with its held inputs 47 mV the right way (HP 0.347 V, HN 0.300 V at the strobe). A
+scratch run of the same sample with the 35 kOhm pulse first decided 1; after a 25 kOhm pulse
+(decision 0) it decided 0 again.
+
+**Cause.** The SR latch's two NOR gates sat directly on O1 and O2. A NOR2's input capacitance
+depends on its other input and its output (the series PMOS node is charged or floating), so
+the regenerating pair saw unequal loads set by the last decision, and at the 0.3 V tap, where
+the pair's gain is low, that outweighed 47 mV.
+
+**Fix.** O1 and O2 each drive one inverter, whatever Q holds, and the inverters drive a NAND SR
+latch (four transistors more a comparator).
