@@ -192,8 +192,11 @@ let lag_c = (t_c2r - t_c2f)*1e9
 let lag_d = (t_d2r - t_d2f)*1e9
 let lag_e = (t_e2r - t_e2f)*1e9
 let lag_r = (t_rd1r - t_rs1f)*1e9
-let ds_lead_min_ns = min(min(min(lead_a, lead_b1), min(lead_b2, lead_c1)), min(min(lead_c2, lead_d1), lead_d2))
-let ds_lead_max_ns = max(max(max(lead_a, lead_b1), max(lead_b2, lead_c1)), max(max(lead_c2, lead_d1), lead_d2))
+* the first SO1 closes one period before half 1, while ELEC is still grounded (lead_a, apart)
+let first_so_lead_ns = lead_a
+let so_before_ground_ns = (t_idf - t_a1f)*1e9
+let ds_lead_min_ns = min(min(lead_b1, lead_b2), min(min(lead_c1, lead_c2), min(lead_d1, lead_d2)))
+let ds_lead_max_ns = max(max(lead_b1, lead_b2), max(max(lead_c1, lead_c2), max(lead_d1, lead_d2)))
 let ds_lag_min_ns = min(min(min(lag_b, lag_c), min(lag_d, lag_e)), lag_r)
 let ds_lag_max_ns = max(max(max(lag_b, lag_c), max(lag_d, lag_e)), lag_r)
 let r0_wrong = (r0_st1 gt lo) + (r0_st2 gt lo) + (r0_ds1 lt hi) + (r0_ds2 lt hi) + (r0_idle lt hi) + (r0_drst lt hi) + (r0_smp lt hi) + (r0_strb gt lo) + (r0_eop gt lo)
@@ -216,6 +219,8 @@ echo "smp_strb_ns$sfx = $&smp_strb_ns"
 echo "strb_width_ns$sfx = $&strb_width_ns"
 echo "strb_quiet_ns$sfx = $&strb_quiet_ns"
 echo "smp_rise_after_drst_ns$sfx = $&smp_rise_after_drst_ns"
+echo "first_so_lead_ns$sfx = $&first_so_lead_ns"
+echo "so_before_ground_ns$sfx = $&so_before_ground_ns"
 echo "ds_lead_min_ns$sfx = $&ds_lead_min_ns"
 echo "ds_lead_max_ns$sfx = $&ds_lead_max_ns"
 echo "ds_lag_min_ns$sfx = $&ds_lag_min_ns"

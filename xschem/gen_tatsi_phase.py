@@ -116,23 +116,27 @@ fb('MT1E', 'T', 'ts', 'CKB', 'CK')
 # sequence: U = T + P1 + P2 (trigger or a period under way), U1 and U2 = U one and two edges later
 nor3('MUB', 'T', 'P1', 'P2', 'UB', note='UB = NOT(T + P1 + P2)')
 inv('MU', 'UB', 'U')
-dff('MU1', 'UB', 'IDLE', 'nand', 4.0, 8.0, note='U1 flop; its output NAND drives IDLE = NOT U1 (0.2 pF, 1 ns at ss_cold)')
-inv('MCL', 'IDLE', 'U1', note='U1 = NOT IDLE: also the counter clear CLRB (CLR = IDLE)')
+dff('MU1', 'UB', 'I1', 'nand', note='U1 flop; its output NAND gives I1 = NOT U1, 1 in reset')
+inv('MCL', 'I1', 'U1', note='U1 = NOT I1; I1 is also the counter clear')
 dff('MU2', 'U1', 'U2', 'nor', note='U2 flop: U two edges late')
 # P1N = U U1 NOT U2 + P2 T as NOT((UB + IDLE + U2)(P2B + TB)); P2B, TB are latch nodes
 m('MPN1', N, 'p1n', 'UB', 'pn1', WN, 0.15, 'P1N = NOT((UB + IDLE + U2)(P2B + TB)): start, or continue after ST2 while T')
-m('MPN2', N, 'p1n', 'IDLE', 'pn1', WN)
+m('MPN2', N, 'p1n', 'I1', 'pn1', WN)
 m('MPN3', N, 'p1n', 'U2', 'pn1', WN)
 m('MPN4', N, 'pn1', 'MP2s', 'VSS', WN)
 m('MPN5', N, 'pn1', 'ts', 'VSS', WN)
 m('MPP1', P, 'pp1', 'UB', 'VDD', WP)
-m('MPP2', P, 'pp2', 'IDLE', 'pp1', WP)
+m('MPP2', P, 'pp2', 'I1', 'pp1', WP)
 m('MPP3', P, 'p1n', 'U2', 'pp2', WP)
 m('MPP4', P, 'pp3', 'MP2s', 'VDD', WP)
 m('MPP5', P, 'p1n', 'ts', 'pp3', WP)
 dff('MP1', 'p1n', 'P1', 'nor', 0.84, 1.5, note='P1: half 1 drives next')
 dff('MP2', 'P1', 'P2', 'nor', 0.84, 1.5, note='P2 = P1 one edge late')
 nor2('MDR', 'U', 'U2', 'DRST', 0.84, 2.0, note='DRST = NOT(U + U2), 1 in reset; 20 fF')
+# the ELEC ground switch and the parks open one edge after SO1 has closed: SO1's charge goes to
+# ground, not into a floating ELEC (an open electrode dipped VFB 63 mV below VSS)
+nand2('MID', 'U1', 'U2', 'IDLE', 4.0, 8.0, note='IDLE = NOT(U1 U2): falls as half 1 starts, rises one edge after the run; 0.2 pF, 1 ns at ss_cold')
+nor2('MEA', 'I1', 'U2', 'E1', note='E1 = U1 NOT U2: the period before half 1, SO1 closes into the grounded ELEC')
 
 # outputs to tatsi_out: DSk falls with Pk; STk follows Pk through an RC (res_high_po into a MIM, the same for
 # both edges) read by an inverter with its threshold near VDD/2; DSk rises once STk, delayed by a second,
@@ -149,15 +153,18 @@ for k in ('1', '2'):
     cap('CSB'+k, 'rb'+k, 9.5)
     inv('MSB'+k, 'rb'+k, 'sb'+k, WBN, WBP)
     inv('MSC'+k, 'sb'+k, 'sc'+k)
-    nor2('MDS'+k, p, 'sc'+k, ds, 1.0, 2.0, note='%s = NOT(%s + %s delayed): falls first, rises last, 1 in reset' % (ds, p, st))
+    if k == '1':
+        nor3('MDS1', p, 'E1', 'sc1', ds, 1.0, 3.0, note='DS1 = NOT(P1 + E1 + ST1 delayed): falls first, rises last, 1 in reset')
+    else:
+        nor2('MDS2', p, 'sc2', ds, 1.0, 2.0, note='DS2 = NOT(P2 + ST2 delayed): falls first, rises last, 1 in reset')
 
 # strobe counter: four toggle stages, ripple, counting P1 rising edges; cleared while IDLE
 tspc('MC0', 'P1', 'c0', note='count stage 0, clock P1')
-m('MC0R', N, 'c0', 'IDLE', 'VSS', WN, 0.15, 'clear (P1 low then: c0 floats)')
+m('MC0R', N, 'c0', 'I1', 'VSS', WN, 0.15, 'clear (P1 low then: c0 floats)')
 inv('MC0I', 'c0', 'cb0', note='clock of stage 1: rises when c0 falls')
 for k in (1, 2, 3):
     tspc('MC%d' % k, 'cb%d' % (k-1), 'c%d' % k, note='count stage %d' % k)
-    m('MC%dR' % k, N, 'MC%dx' % k, 'IDLE', 'VSS', WN, 0.15, 'clear: x low, y high, so c%d = 0 at the clock high' % k)
+    m('MC%dR' % k, N, 'MC%dx' % k, 'I1', 'VSS', WN, 0.15, 'clear: x low, y high, so c%d = 0 at the clock high' % k)
     m('MC%dS' % k, P, 'MC%dy' % k, 'U1', 'VDD', WP)
     if k < 3:
         inv('MC%dI' % k, 'c%d' % k, 'cb%d' % k)
@@ -213,8 +220,10 @@ Synchroniser: S1 = TRIG, T = S1, two static flops: each latch, when closed, is a
  The other flops are TG latches refreshed every 100 ns.
 State at each rising edge (RST_N low forces the flop outputs as noted):
  U   = T + P1 + P2 (no flop)       DRST = NOT(U + U2)          P1+ = U U1 NOT U2 + P2 T   (0 in reset)
- U1+ = U   (IDLE = NOT U1, 1)      U2+ = U1  (0)               P2+ = P1                   (0 in reset)
- A trigger seen at edge n: DRST falls at n, IDLE at n+1, half 1 starts at n+2; halves alternate each edge;
+ U1+ = U   (I1 = NOT U1, 1)        U2+ = U1  (0)               P2+ = P1                   (0 in reset)
+ IDLE = NOT(U1 U2)   E1 = U1 NOT U2 (DS1 falls one edge before half 1, while ELEC is grounded)
+ A trigger seen at edge n: DRST falls at n, SO1 closes at n+1, IDLE falls and half 1 starts at n+2;
+ halves alternate each edge;
  after the ST2 half in which T is low, the run ends at edge m: IDLE rises at m+1, DRST at m+2.
 Outputs: STk = Pk through 62 kOhm x 50 fF, an inverter and a NOR (0 in reset);
  DSk = NOT(Pk + STk through 62 kOhm x 180 fF) (1 in reset, after STk falls).

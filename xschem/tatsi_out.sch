@@ -225,7 +225,7 @@ C {lab_pin.sym} 1120 100 0 1 {name=l56 sig_type=std_logic lab=VCC}
 T {SD, PMOS side for high Ak/Bk (up to 3.7 V)} 1170 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=MSO1N
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -237,7 +237,7 @@ C {lab_pin.sym} 720 270 0 1 {name=l57 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 720 330 0 1 {name=l58 sig_type=std_logic lab=ELEC}
 C {lab_pin.sym} 680 300 0 0 {name=l59 sig_type=std_logic lab=DS1B}
 C {lab_pin.sym} 720 300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output switch (SO), NMOS side for low ELEC} 770 280 0 0 0.25 0.25 {}
+T {output switch (SO), NMOS side for low ELEC; as wide as the PMOS side, so their channel charges cancel as SO closes} 770 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 300 0 0 {name=MSO1P
 L=0.5
 W=8
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1920 100 0 1 {name=l94 sig_type=std_logic lab=VCC}
 T {SD, PMOS side for high Ak/Bk (up to 3.7 V)} 1970 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 300 0 0 {name=MSO2N
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1520 270 0 1 {name=l95 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 1520 330 0 1 {name=l96 sig_type=std_logic lab=ELEC}
 C {lab_pin.sym} 1480 300 0 0 {name=l97 sig_type=std_logic lab=DS2B}
 C {lab_pin.sym} 1520 300 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {output switch (SO), NMOS side for low ELEC} 1570 280 0 0 0.25 0.25 {}
+T {output switch (SO), NMOS side for low ELEC; as wide as the PMOS side, so their channel charges cancel as SO closes} 1570 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 300 0 0 {name=MSO2P
 L=0.5
 W=8
@@ -396,7 +396,7 @@ T {park: Bk to VSS while idle (tiny: only holds Bk)} 1570 480 0 0 0.25 0.25 {}
 T {Electrode node} 2300 -780 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -600 0 0 {name=MGND
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -408,4 +408,4 @@ C {lab_pin.sym} 2380 -630 0 1 {name=l111 sig_type=std_logic lab=ELEC}
 C {lab_pin.sym} 2380 -570 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2340 -600 0 0 {name=l113 sig_type=std_logic lab=IDLE}
 C {lab_pin.sym} 2380 -600 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {ELEC ground switch: holds ELEC at VSS between pulses (R2)} 2430 -620 0 0 0.25 0.25 {}
+T {ELEC ground switch: holds ELEC at VSS between pulses (R2); 8 um, the SO NMOS cell} 2430 -620 0 0 0.25 0.25 {}
