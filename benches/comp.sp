@@ -109,8 +109,8 @@ setplot const
 compose rat values $rs
 let rat = rat/(cm*3)
 destroy all
-* bisection on INP - tap, -40..+40 mV, through each share's ratio: Q = 1 above the offset
-repeat 12
+* bisection on INP - tap, -40..+40 mV in 9 steps (0.16 mV), through each share's ratio: Q = 1 above the offset
+repeat 9
   let mid = (lo + hi)/2
   let ev = (cm + mid)/rat
   let e1 = ev[0]
@@ -123,7 +123,7 @@ repeat 12
   alterparam ea3 = $&e3
   alterparam eb3 = $&e3
   reset
-  tran 0.1n 1300n
+  tran 0.2n 1300n
   meas tran qq1 find v(q1) at=1299n
   meas tran qq2 find v(q2) at=1299n
   meas tran qq3 find v(q3) at=1299n

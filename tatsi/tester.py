@@ -23,8 +23,7 @@ PERIOD = 400e-9                                  # both halves, one turn each
 TRIM_WINDOW = (T_TRIG + 2.4e-6, T_TRIG + 4.4e-6) # 2 us a search step, settled (settling row)
 MEAS_WINDOW = (T_TRIG + 4e-6, T_TRIG + 24e-6)    # 20 us, as every transistor row
 ADAPTOR_LOADS = [25e3 + 10e3 * k for k in range(8)]   # 25, 35, ..., 95 kOhm
-PULSE_EVERY = 6.6e-6                             # adaptor: one pulse a load
-PULSE_HIGH = 5.4e-6                              # TRIG high; the strobe comes about 5 us in
+ADAPTOR_TSTOP = T_TRIG + 5.9e-6                  # the strobe comes about 4.9 us after TRIG
 PULSE_MEAN_FROM = 2.4e-6                         # after TRIG: settled (settling row)
 
 
@@ -161,38 +160,29 @@ def decision_margin(t, hp, hn, o1, o2, t_strobe, expect, vdd):
     return float(min(np.min(diff[m]) if m.any() else np.inf, *ends))
 
 
-def adaptor_trig():
-    """TRIG for eight pulses, one a load: rises at T_TRIG + k PULSE_EVERY, PULSE_HIGH long."""
-    pts = ["0 0"]
-    for k in range(len(ADAPTOR_LOADS)):
-        a = T_TRIG + k * PULSE_EVERY
-        b = a + PULSE_HIGH
-        pts += [f"{a:.6g} 0", f"{a + 1e-9:.6g} {{vhost}}", f"{b:.6g} {{vhost}}", f"{b + 1e-9:.6g} 0"]
-    return "pwl(" + " ".join(pts) + ")"
-
-
 def figures_adaptor(p, code):
-    """The eight loads as eight pulses of one transient at the corner; returns the figures."""
+    """One transient a load, each from power-up, at the corner; returns the figures.
+
+    In the product the decisions are 1.25 ms apart; pulses a few microseconds apart in one
+    transient would hand each comparator the last decision's tail-node charge
+    (notes/adaptor-loads-one-transient.md)."""
     vdd = p["vdd"]
     cmp_nodes = [f"v(xtop.xcmp{k}.{n})" for k in range(1, 8) for n in ("hp", "hn", "o1", "o2")]
-    save = " ".join(["i(vsense)", "v(xtop.strb)", "v(xtop.smp)", "v(xtop.vfb)", "v(elec)",
-                     "v(xtop.st1)"] + cmp_nodes + [f"v(t{k})" for k in range(1, 8)])
-    tstop = T_TRIG + len(ADAPTOR_LOADS) * PULSE_EVERY
+    save = " ".join(["i(vsense)", "v(xtop.strb)", "v(xtop.smp)", "v(xtop.vfb)", "v(elec)"]
+                    + cmp_nodes + [f"v(t{k})" for k in range(1, 8)])
     r0 = ADAPTOR_LOADS[0]
-    text = deck(f"adaptor at code {code}", vdd, bench_vcc(r0, p), r0, tstop, code=code,
-                trig=adaptor_trig(), save=save)
+    text = deck(f"adaptor at code {code}", vdd, bench_vcc(r0, p), r0, ADAPTOR_TSTOP, code=code,
+                save=save)
     errors, margin, ratio_err, currents = 0, np.inf, 0.0, []
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
-        for k, r in enumerate(ADAPTOR_LOADS):
-            t_on = T_TRIG + k * PULSE_EVERY
-            if k:
-                # between pulses, ELEC grounded: the next load and its VCC
-                s.cmd(f"alter rload = {r}")
-                s.cmd(f"alter vcc dc = {bench_vcc(r, p)}")
-            s.advance(t_on + PULSE_EVERY - 0.2e-6)
+        for r in ADAPTOR_LOADS:
+            s.cmd("reset")
+            s.cmd(f"alter rload = {r}")
+            s.cmd(f"alter vcc dc = {bench_vcc(r, p)}")
+            s.run()
             t = s.vector("time")
-            t_smp = first_fall(t, s.vector("v(xtop.smp)"), 0.5 * vdd, after=t_on)
-            t_s = first_rise(t, s.vector("v(xtop.strb)"), 0.5 * vdd, after=t_on)
+            t_smp = first_fall(t, s.vector("v(xtop.smp)"), 0.5 * vdd, after=T_TRIG)
+            t_s = first_rise(t, s.vector("v(xtop.strb)"), 0.5 * vdd, after=T_TRIG)
             # the divider just before the holds open (the switches' own charge comes after)
             t_r = t_smp - 5e-9
             vfb = float(np.interp(t_r, t, s.vector("v(xtop.vfb)")))
@@ -202,14 +192,12 @@ def figures_adaptor(p, code):
                 v = {n: s.vector(f"v(xtop.xcmp{j}.{n})") for n in ("hp", "hn", "o1", "o2")}
                 margin = min(margin, decision_margin(t, v["hp"], v["hn"], v["o1"], v["o2"],
                                                      t_s, j <= exp, vdd))
-            t_read = t_on + PULSE_EVERY - 0.3e-6
-            got = sum(1 for j in range(1, 8)
-                      if np.interp(t_read, t, s.vector(f"v(t{j})")) > 0.5 * vdd)
+            got = sum(1 for j in range(1, 8) if s.vector(f"v(t{j})")[-1] > 0.5 * vdd)
             errors += int(got != exp)
             ratio_err = max(ratio_err, abs(3 * vfb / elec - 1) * 100)
-            # pulse mean of the trimmed current over whole periods, settled, up to TRIG's fall
-            n = int((PULSE_HIGH - PULSE_MEAN_FROM) / PERIOD)
-            a = t_on + PULSE_MEAN_FROM
+            # pulse mean of the trimmed current over whole periods, settled, up to the end
+            a = T_TRIG + PULSE_MEAN_FROM
+            n = int((ADAPTOR_TSTOP - a) / PERIOD)
             currents.append(measure.pulse_mean(t, s.vector("i(vsense)"), a, a + n * PERIOD) * 1e6)
             print(f"load {r / 1e3:g} kOhm: code {got}, expected {exp}, VFB {vfb:.4f} V, "
                   f"ELEC {elec:.4f} V, {currents[-1]:.4f} uA", file=sys.stderr)

@@ -80,16 +80,3 @@ def test_first_fall_after_a_time():
     v = np.array([1, 0, 1, 1, 1, 0, 0, 1, 0, 0], dtype=float)
     assert tester.first_fall(t, v, 0.5) == pytest.approx(0.5)
     assert tester.first_fall(t, v, 0.5, after=2.0) == pytest.approx(4.5)
-
-
-def test_adaptor_trig_gives_one_pulse_a_load_before_the_next_load_is_set():
-    pwl = tester.adaptor_trig()
-    vals = pwl[4:-1].split()
-    times = [float(x) for x in vals[0::2]]
-    assert times == sorted(times)
-    rises = times[2::4]
-    assert len(rises) == len(tester.ADAPTOR_LOADS)
-    assert rises[0] == pytest.approx(tester.T_TRIG + 1e-9)
-    assert np.diff(rises) == pytest.approx([tester.PULSE_EVERY] * 7)
-    # the strobe comes about 5 us after TRIG: each pulse lasts past it, and ends before the next
-    assert 5.0e-6 < tester.PULSE_HIGH < tester.PULSE_EVERY - 1e-6

@@ -67,7 +67,9 @@ def dff(n, d, q, out, wn=WN, wp=WP, note=''):
     # rising-edge flop: master TG on while CLK low, slave TG on while CLK high; Q = D.
     # nodes refreshed every 100 ns while CLK runs; the output gate forces Q in reset
     tg(n+'A', d, n+'m', 'CKB', 'CK', note=note)
-    inv(n+'B', n+'m', n+'mb')
+    # L = 0.6 um: the master-to-slave path outlasts the overlap of CK and CKB at each edge, so D
+    # cannot race through both latches (P1 did at ff_hot with mismatch, notes/phase-race-through.md)
+    inv(n+'B', n+'m', n+'mb', l=0.6)
     tg(n+'C', n+'mb', n+'s', 'CK', 'CKB')
     if out == 'nor':
         nor2(n+'D', n+'s', 'RST', q, wn, wp, note='Q = D, 0 in reset; node %ss is NOT Q' % n)

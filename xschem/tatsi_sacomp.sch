@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tatsi_sacomp: track-and-hold inputs, a PMOS-input StrongARM, inverters, a NAND SR latch
+T {tatsi_sacomp: track-and-hold inputs, a PMOS-input StrongARM, high-threshold inverters, a NAND SR latch
 SMP high: the transmission gates are closed, HP follows INP (VFB) and HN follows INN (a ladder tap); STRB is low, the StrongARM is reset
 SMP falls: HP and HN hold; STRB rises 2..10 ns later and the pair's kick lands on two equal hold capacitors (common-mode), not on VFB or the tap
 INP > INN: M2 carries more, X2 and O2 rise first, O2 sets Q = 1; STRB low resets O1 and O2, and the latch holds Q until the next STRB
@@ -240,11 +240,53 @@ C {lab_pin.sym} 1040 180 0 0 {name=l72 lab=O1B}
 C {lab_pin.sym} 1040 220 0 0 {name=l73 lab=Q}
 C {lab_pin.sym} 1160 200 0 1 {name=l74 lab=QB}
 T {QB = NAND(O1B, Q): O1 high clears Q} 1040 250 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1100 350 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1060 350 0 0 {name=l75 lab=O1}
-C {lab_pin.sym} 1140 350 0 1 {name=l76 lab=O1B}
-C {sky130_stdcells/inv_1.sym} 1100 450 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1060 450 0 0 {name=l77 lab=O2}
-C {lab_pin.sym} 1140 450 0 1 {name=l78 lab=O2B}
-T {O1 and O2 each see one inverter, whatever Q holds: a latch gate on O1/O2 loads them by its state and
-makes the next decision lean to the last (47 mV at the 0.3 V tap, notes/comp-latch-memory.md)} 1040 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=MI1P
+L=0.15
+W=2
+nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1120 320 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 1080 350 0 0 {name=l81 lab=O1}
+C {lab_pin.sym} 1120 380 0 1 {name=l82 lab=O1B}
+C {lab_pin.sym} 1120 350 0 1 {name=l83 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 450 0 0 {name=MI1N
+L=2
+W=0.42
+nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1120 420 0 1 {name=l84 lab=O1B}
+C {lab_pin.sym} 1080 450 0 0 {name=l85 lab=O1}
+C {lab_pin.sym} 1120 480 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 1120 450 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 350 0 0 {name=MI2P
+L=0.15
+W=2
+nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 320 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 1280 350 0 0 {name=l91 lab=O2}
+C {lab_pin.sym} 1320 380 0 1 {name=l92 lab=O2B}
+C {lab_pin.sym} 1320 350 0 1 {name=l93 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 450 0 0 {name=MI2N
+L=2
+W=0.42
+nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 420 0 1 {name=l94 lab=O2B}
+C {lab_pin.sym} 1280 450 0 0 {name=l95 lab=O2}
+C {lab_pin.sym} 1320 480 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 1320 450 0 1 {name=l97 lab=VSS}
+T {O1 and O2 each see one inverter whose threshold sits near VDD (2/0.15 PMOS, 0.42/2 NMOS): it stays still while the
+pair decides around 0.3-0.8 V, so the latch's state cannot load the decision (notes/comp-latch-memory.md)} 1040 500 0 0 0.2 0.2 {}

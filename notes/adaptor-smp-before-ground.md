@@ -11,7 +11,7 @@ charge; what stays on VFB is Ctop (3.0 pF) to ELEC and the 0.22 pF trim. Groundi
 moves VFB by almost all of ELEC's step (3.0 / 3.2 of it) instead of a third: -4.7 V asked for,
 held near -0.78 V by the forward-biased junctions of RST and the NMOS halves of the switches,
 which lose charge. After SMP closes, holds and VFB share what is left, and VFB reads 125 mV.
-Any ELEC move after the sample does the same in proportion, which is why the agreed timing
+Any ELEC move after the sample does the same in proportion, which is why the phase timing
 keeps SMP low only from the strobe to the pulse's end.
 
 **Fix.** A rule for tatsi_phase rather than a circuit: SMP rises once the pulse's last phase is

@@ -13,3 +13,10 @@ the pair's gain is low, that outweighed 47 mV.
 
 **Fix.** O1 and O2 each drive one inverter, whatever Q holds, and the inverters drive a NAND SR
 latch (four transistors more a comparator).
+
+**Then.** With kit inverters the decisions at ff_hot still leaned, now away from the last one,
+while O1 and O2 both hovered near 0.6 V, close to a kit inverter's threshold at 1.98 V. The
+inverters are now sized with their threshold near VDD (pfet_01v8 2/0.15 up, nfet_01v8 0.42/2
+down), so they do not move until the pair has decided; the decision time at 1 mV at ss_cold grew
+from 14.9 to 19.9 ns (comp bench, limit 20 ns). What remained at ff_hot came from the adaptor
+bench's close decisions (notes/adaptor-loads-one-transient.md).

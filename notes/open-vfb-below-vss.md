@@ -34,3 +34,14 @@ made smaller: RST is now 0.42/1 (was 0.42/4), and injects -0.26 mV into VFB inst
 (bench divider, tt). With the comparators' holds the comparator inputs no longer sit on VFB after
 the sample, so the dip cannot reach a decision either. The row stays pending until the phase or
 output-stage change lands and the open bench is rerun; its limit stays 0 V.
+
+**Then (this round).** With the new phase timing the first SO1 closed 3 ns before ST1, into a
+floating ELEC, and the dip grew to -62.6 mV (open bench, tt). Two changes: tatsi_phase now closes
+SO1 one edge before half 1 (E1 = U1 NOT U2), while the ELEC ground switch and the parks are still
+closed, and opens them (IDLE = NOT(U1 U2)) as half 1 starts; tatsi_out's SO NMOS is now as wide
+as its PMOS (8 um), and the ground switch 8 um too. The open bench at tt then reads -47.4 mV and
+-43.1 mV. A by-hand rerun of that deck puts the minimum at 1.6022 us, within a nanosecond of the
+first DS1 fall (ELEC grounded, -8 mV at the next saved point 2 ns later): SD1 opens on the same
+edge, and its turn-off charge lands on B1, which only the 1/0.5 park switch holds, while SO1
+connects B1 to ELEC. The row stays pending at -43 mV; a park switch as strong as SO, or SD
+opening one edge before SO closes, are the next things to try.

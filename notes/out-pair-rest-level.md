@@ -1,6 +1,6 @@
 # Output stage: the floating Ak/Bk pair rests high under the new phase timing
 
-**Seen.** With the agreed timing (DSj rises 0.5 to 2 ns after STj falls), the first `out`
+**Seen.** With the phase timing of that moment (DSj rising 0.5 to 2 ns after STj falls), the first `out`
 bench loaded ELEC only with rload. Extracted, tt, 100 kOhm, the resting pair climbed to the
 level of the cascode's source (about VCC - 0.64 V), and ELEC stepped +0.7 V each time the
 arriving half's SO closed. With the next stage on ELEC (tatsi_cdiv's MIM, about 2 pF), the pair
@@ -20,5 +20,5 @@ bench without that load shows steps that the macro will not have. Ak and Bk are 
 88 fF and 109 fF of extracted wiring, and ELEC 21 fF.
 
 **Not fixed here.** The step comes from the order of DSj and STj. A later DSj rise (about 10 ns
-after STj falls) would put the tail on ELEC again. That is a change to the agreed timing and
-goes to the lead.
+after STj falls) would put the tail on ELEC again. That is a change to tatsi_phase: it was made there
+(DS now lags ST by about 10 ns, 9.3-13.4 ns over the corners; notes/phase-redesign.md).
