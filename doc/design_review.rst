@@ -23,108 +23,108 @@ on their schematics.
      - series PMOS switch at each source's drain (between source and cascode); VBP and VCASC
        fixed, 10 pF MIM each; IBC 2 uA
      - row ``bias_excursion`` (drive.bias_mv <= 10 mV) beside ``half_period``
-     - @R1@
+     - met, extracted tatsi_out, CI of 418a9e6: bias_mv 7.9-9.1 / 8.0-9.2 / 8.4-9.6 mV (tt / ss_cold / ff_hot); half_period 0.44-0.82 / 0.43-0.69 / 0.57-0.89 %
    * - R2
      - ELEC floats between pulses (series C, open electrode)
      - ELEC ground switch MGND (8/0.5 um g5v0d10v5, gate IDLE); SO1 closes while ELEC is still
        grounded
      - rows ``open_vfb_high``, ``open_vfb_low``, ``open_code``, ``series_idle``, ``series_code``
-     - @R2@
+     - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner
    * - R3
      - the VCC select has no pulse timing; the loop is never simulated
      - EOP from tatsi_phase, only after a pulse whose strobe fired; one decision a pulse
      - phase rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; the logic and loop
        benches
-     - EOP: @R3@; tatsi_vccsel and the loop bench are not built yet (signoff/pending)
+     - EOP: one EOP after a pulse with its strobe, none after a short pulse, at every corner and the four crossings; tatsi_vccsel and the loop bench are not built yet (signoff/pending)
    * - R4
      - power-up in either order makes a DC path around Ck
      - bias needs VDD; SO and SD from one shifter's pair; shifters wake with OUT low; RST_N low
        forces every source off
      - row ``startup_charge`` (one case a run), ``phase_reset``
-     - @R4@
+     - startup_charge met at tt and ss_cold in every case, and at ff_hot in cases 2 and 3 (CI of 418a9e6); ff_hot case 1 gives no value (ngspice stops, pending); phase_reset 0 at every corner
    * - R5
      - kickback and VFB droop
      - hold capacitors behind transmission gates in each comparator (the kick lands on two equal
        holds); one decision at 4.1 us
      - rows ``adaptor_margin`` (held inputs, strobe to decision), ``comp_kickback``
-     - @R5@
+     - adaptor_margin met: at least 39.8 / 30.8 / 36.6 mV (tt / ss_cold / ff_hot; ff_hot from a rerun with chgtol 1e-16: 42.6-43.2 mV over 3 samples); comp_kickback 0.74-0.90 mV
    * - R6
      - headroom bench set VCC from the nominal current
      - VCC from the measured ELEC of a first run
      - headroom bench prints headroom_v
-     - @R6@
+     - headroom met at ss_cold: di_pct 0.03-0.26 % (35 and 100 kOhm)
    * - R7
      - comparator gates dominate Cbot
      - Cbot is the seven VFB-side hold MIMs plus a 0.22 pF trim; about 30 fF of gates and
        switch a comparator
      - rows ``divider_ratio`` (whole macro, MIM corners), ``divider_ratio_block``,
        ``comp_gates_on_vfb``
-     - @R7@
+     - divider_ratio met at tt (0.14-0.16 %) and ff_hot (0.19-0.21 %), missed at ss_cold (2.2-2.3 % at 95 kOhm; pending); the divider bench alone -0.35..+0.24 %; gates on VFB 28-32 fF a comparator
    * - R8
      - trimmed-current budget too small for the adaptor
      - +/-2.1 % budget
      - row ``trimmed_error``; ``adaptor_margin``
-     - @R8@
+     - trimmed_error: in the CI of 418a9e6 two tt samples failed (latches under the default charge tolerance); the rerun with chgtol 1e-16 gave at most 0.36 % (samples finished, see the README)
    * - R9
      - CI too long
      - see the README: runs, options and the speed of the whole macro
      - CI's wall and CPU time, seconds a simulated microsecond (README)
-     - @R9@
+     - missed: 235.7 CPU minutes and 30.6 minutes wall for .ci/run on 8 cores (CI of 418a9e6), 4.0 s a simulated microsecond; with chgtol 1e-16 back it will be more
    * - R10
      - trim step and code-16 budget
      - 84-unit fixed leg, 1 % units; nearer of two codes; equal Vds for every mirror device
      - tests/test_trim.py (synthetic curves, DNL step at 15-16); row ``imean_typical_code`` at
        every corner, extracted
-     - @R10@
+     - imean_typical_code met at every corner with tatsi_out extracted: 30.88-30.89 / 30.81-30.83 / 30.96-31.16 uA (tt / ss_cold / ff_hot); trim tests pass
    * - S1
      - at VCC 5.0 V a 20 kOhm load gets the charge of the series switch's node each turn
      - the series switch at the cascode's source
      - rows ``imean_vcc5_typical_code`` (drive), ``imean_trimmed_vcc5`` (trim)
-     - @S1@
+     - imean_vcc5_typical_code met: 30.94 / 30.86 / 31.16 uA; imean_trimmed_vcc5 failed in two tt samples of the CI of 418a9e6 (latches under the default charge tolerance), 29.94-30.07 uA in the rerun with chgtol 1e-16
    * - S2
      - a trim at the corner's VDD hides supply drift after trim
      - the tester trims at 1.8 V and 27 C, then applies the corner's VDD and temperature
      - rows ``imean_trimmed``, ``trimmed_error``, ``adaptor``, ``trimmed_corners``
-     - @S2@
+     - trim at 1.8 V and 27 C then the corner: trimmed_corners met at every corner (at most 0.62 / 0.96 / 0.94 % off 30 uA); adaptor 0 wrong codes at tt and ss_cold in CI, at ff_hot in the rerun with chgtol 1e-16
    * - F1
      - the strobe kicks VFB by 158 mV; the margin was read before the kick
      - holds behind transmission gates (SMP); the margin is the worst signed held VFB - held
        tap from STRB to each comparator's decision; the comparator bench loads ELEC with 0.2 pF
      - rows ``adaptor_margin``, ``comp_kickback``, ``comp_elec_strobe``
-     - @F1@
+     - adaptor_margin as in R5, taken from STRB to each decision on the held inputs; comp_elec_strobe 3.7-4.4 mV (ELEC 0.2 pF)
    * - F2
      - the strobe's kick moves the electrode current; half-period windows were 29 ns off the
        source edges
      - no kick on ELEC (F1); turns cut at the ST1 and ST2 rising edges; the strobe's turn printed
      - row ``half_period`` (drive.halfdev_pct, extracted), drive.strobe_halfdev_pct
-     - @F2@
+     - half_period 0.43-0.89 % at every corner, extracted; the strobe's turn at most 0.7 % (drive.strobe_halfdev_pct)
    * - F3
      - the mirror's 10/2 um unit gives sigma of about 3 % before trim
      - 20/4 um units, 1:10:10, separate instances; dummies at the array's ends
      - stretch row ``untrimmed_3sigma``; ``bias_excursion``; out bench with 10 samples
-     - @F3@
+     - untrimmed_3sigma (stretch) met: 28.91-32.66 uA over 20 samples (26.97 uA before); out bench 10 samples: sigma 1.4 % (3.4 % with 10/2 um units)
    * - F4
      - the series bench could not fail
      - the 1 uF starts at a burst's build-up (0.41 V by hand: 15 mV a pulse, 3.7 % of it lost
        an idle through 20 kOhm); the code is judged against the group of ELEC at the strobe
      - rows ``series_idle``, ``series_code``
-     - @F4@
+     - series_idle 9.0-11.2 mV (at most 50), series_code right at every corner with 0.41 V on the 1 uF
    * - F5
      - the trimmed current was a figure at tt only
      - the adaptor bench (trim at 1.8 V, 27 C, then the corner) prints the pulse mean of each of
        its eight pulses
      - row ``trimmed_corners`` (6 samples a corner)
-     - @F5@
+     - trimmed_corners at most 0.62 / 0.96 / 0.94 % (tt / ss_cold / ff_hot), 6 samples a corner
    * - F6
      - dynamic synchroniser latches; counter hold margin on a small skew
      - static synchroniser flops with regeneration; TSPC counter stages, one clock wire each
      - phase rows at every corner and the crossings (notes/crossings.md); drive and startup rows
-     - @F6@
+     - every phase row met at the three corners and at the crossings but phase_ds_lead_max at ss_rc_high (5.46 ns, listed in notes/crossings.md); the whole macro with mismatch still needs chgtol 1e-16 (notes/phase-race-through.md)
    * - F7
      - overhead_uw left out the host's IREF and VREFL
      - every supply of the macro counted, at the host's own rails
      - row ``overhead_power``; tests/test_drive.py (known supplies)
-     - @F7@
+     - overhead_power 127.8 uW at 100 kOhm, VCC 5.0 V, tt (at most 220), with IREF and VREFL counted
    * - F8
      - the review table gave R1's result in R10's row
      - this table, in doc/design_review.rst, R10 with its own result
@@ -136,7 +136,7 @@ on their schematics.
        rises about 10 ns after its ST falls, so the source's tail reaches ELEC; nothing that
        reaches tatsi_out moves at the mid-phase edge where SMP falls
      - rows ``phase_strobe_quiet``, ``phase_ds_lead_*``, ``phase_ds_lag_*``, ``adaptor_margin``
-     - @F9@
+     - SMP falls at least 81.6 ns from any tatsi_out control edge; DS lead 2.9-4.2 ns, lag 9.3-13.5 ns at the three corners; adaptor margin as in R5
    * - F10
      - the VSEL rule cannot follow a load step
      - (the logic)
@@ -147,4 +147,4 @@ on their schematics.
      - EOP = Fs NOT U2: only after a pulse whose strobe fired
      - rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; the capture side comes with the
        logic and its flow
-     - @F11@
+     - EOP: one after a pulse with a strobe, none after a pulse that ended before it, at every corner

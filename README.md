@@ -13,86 +13,150 @@ supply VCC 2.5 to 5.0 V, 0 to 70 C.
 ```
  IREF 1uA ->[tatsi_iref: 5-bit trim]--IOUT 3uA, IBC 2uA-----------------------------+
  TRIM[4:0] ->|                                                                     |  VCC 2.5..5.0 V
- CLK 5MHz -->[tatsi_phase]--ST1,DS1,ST2,DS2-->[4x tatsi_ls]--0/VCC pairs-->[tatsi_out]
+ CLK 5MHz -->[tatsi_phase]--ST1,DS1,ST2,DS2-->[4x tatsi_ls]--0/VCC pairs-->[tatsi_out] (drawn)
  TRIG ------>|  /2, sync,  |--IDLE------------------------------------------>| 1:10:10 mirror, 2x10 pF,
- RST_N ----->|  sequence   |--STRB (once a pulse)--+                         | series, SO, SD, park,
-             |             |--DRST--+              |                         | ELEC ground switch
-             |             |--EOP   |              |                         +--ELEC--> electrode R [+C]
-                                    v              v                                   |
-                     [tatsi_cdiv 1/3]<---------------------------------------------ELEC
-                          VFB --> [7x tatsi_sacomp] <-- [tatsi_ladder] <-- VREFL 1.0 V
+ RST_N ----->|  sequence   |--SMP, STRB (once a pulse)--+                    | series, SO, SD, park,
+             |             |--DRST--+                   |                    | ELEC ground switch
+             |             |--EOP   |                   |                    +--ELEC--> electrode R [+C]
+                                    v                   v                              |
+                     [tatsi_cdiv: Ctop]-VFB-> [7x tatsi_sacomp: holds, StrongARM] <- [tatsi_ladder] <- VREFL
                                         --> T[7:1] (VCC select logic: not built yet)
 ```
 
+SMP opens each comparator's two hold switches at a mid-phase clock edge, where nothing in
+tatsi_out moves; STRB decides 2-10 ns later on the held VFB and tap, so the StrongARM's kick
+lands on two equal hold capacitors and not on VFB, the taps or ELEC.
+
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-23 (commit 25c46cd; the run of 59895bb gave the same
-figures and ended SIGNOFF OPEN in 39 min 37 s) (signoff 1.6c, `signoff run
-signoff/tatsi.toml`, 37 min 52 s for the whole of `.ci/run` on 8 cores), all on the **schematic**
-(xschem leaves, estimated wire loads, no layout yet). Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C,
-low MIM; ff_hot 1.98 V 70 C, high MIM. Mismatch rows: fixed seeds at tt (trim 10 samples,
-untrimmed 20) or at each corner (adaptor 6 a corner). Worst value over the row's loads and samples.
-The startup row's tt and ss_cold values are from a later `signoff sim signoff/tatsi.toml startup` run
-with the bench's case c ramped (the CI run had the supplies stepped; it stopped at ff_hot too).
+**The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
+HOME) was of commit 418a9e6: 30 min 33 s wall and 235.7 CPU minutes (user 14,077 s + sys 65 s) on
+8 cores; pytest 129 passed; `signoff run signoff/outstage.toml` ended **SIGNOFF PASS**;
+`signoff run signoff/tatsi.toml` ended **SIGNOFF FAIL**. That run had ngspice's default charge
+tolerance; the failures it added (the trimmed rows, adaptor at ff_hot) were latches of tatsi_phase
+resolving the wrong way under mismatch, and went away in reruns with chgtol 1e-16
+(notes/phase-race-through.md). The committed state differs from
+418a9e6 only by `chgtol=1e-16` in signoff/tatsi.toml's [spice] options, the pending list and
+documents; it has not had a whole clean-clone run of its own here. Its failing rows were rerun
+with the option (`signoff sim`, same seeds): trim at tt, 10 samples: the trimmed current 29.89-30.04 uA and trimmed_error at most 0.36 % in
+the samples that had finished (@TRIMN@); adaptor at ff_hot, 3 samples: 0 wrong codes, margin
+42.6-43.2 mV; adaptor at ss_cold, 2 samples: 0 wrong codes (divider_ratio still 2.3 % at
+95 kOhm); comp at tt, 10 samples: offsets met at 0.9 V (-9.0..+8.3 mV) and 0.6 V (-11.8..+9.5 mV),
+missed at 0.3 V (-9.4..+18.2 mV).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| function_typical: pulse mean, 20/100 kOhm, 0/1 uF | 28.5..31.5 uA | 30.10..30.20 | - | - | met |
-| function_corners: pulse mean, 1 uF, code 16 | 28.5..31.5 uA | 30.10..30.20 | 30.09..30.15 | 30.12..30.30 | met |
-| imean_typical_code: pulse mean, code 16 | 28.5..31.5 uA | 30.10..30.20 | 30.09..30.15 | 30.12..30.30 | met |
-| imean_trimmed: after the production trim (10 samples) | 28.5..31.5 uA | 29.88..30.23 | - | - | met |
-| half_period: worst 200 ns mean against the pulse mean | <= 10 % | 3.01 | 1.98 | 4.19 | met |
-| headroom: 2.0 V to 1.5 V headroom, 35/100 kOhm | <= 5 % | - | 0.235 | - | met |
-| settling: 2 us after TRIG | <= 10 % | 1.07 | 0.74 | 1.50 | met |
-| adaptor: wrong codes, 25..95 kOhm (6 samples a corner) | 0 | 0 | 0 | 0 | met |
-| offstate_leakage | <= 50 nA | - | - | 0.0017 | met |
-| overhead_power: 100 kOhm, VCC 5.0 V | <= 220 uW | 110.3 | - | - | met |
-| untrimmed_3sigma (stretch): mean +/- 3 sigma, 20 samples | 27..33 uA | 26.97..32.55 | - | - | missed (stretch) |
-| model_agreement, model_trimmed_error (and stretch rows) | 2 %, 5 % | not built | | | pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | pending |
-| *own:* bias_excursion (R1): VBP or VCASC | <= 10 mV | 8.66 | 8.78 | 8.71 | met |
-| *own:* cap_residual: V(Ck) before its next turn | <= 10 mV | 6.96 | 7.77 | 6.67 | met |
-| *own:* imean_vcc5_typical_code (S1): 20 kOhm at VCC 5.0 V | 28.5..31.5 uA | 30.24 | 30.19 | 30.34 | met |
-| *own:* imean_trimmed_vcc5 (S1, S2): trimmed, 20 kOhm, VCC 5.0 V | 28.5..31.5 uA | 30.01..30.26 | - | - | met |
-| *own:* trimmed_error (R8) | <= 2.1 % | 0.87 | - | - | met |
-| *own:* adaptor_margin (R5, R7, R8): min VFB - tap | >= 22.8 mV | 40.6 | 34.6 | 43.9 | met |
-| *own:* divider_ratio (R7) | <= 0.5 % | 0.12 | 0.74 | 0.52 | missed, pending |
-| *own:* startup_charge (R4) | <= 1 pC | 0.93 | 0.97 | no value | ff_hot pending |
-| *own:* open_vfb_high / open_vfb_low (R2) | <= 1.98 V / >= 0 V | 1.677 / -0.0165 | 1.665 / -0.0174 | 1.685 / -0.0158 | high met, low missed, pending |
-| *own:* open_code (R2) | 7 | 7 | 7 | 7 | met |
-| *own:* series_idle / series_code (R2) | <= 0.05 V / 0 | 1.8e-5 / 0 | 2.1e-5 / 0 | 1.7e-5 / 0 | met |
+The table below was written by `python3 -m tatsi.results build/signoff/tatsi
+build/signoff/outstage` from that CI run's own files. "layout" means tatsi_out extracted from its
+drawn layout alone (signoff/outstage.toml); "schematic" is signoff's word for the whole-macro
+rows, in which tatsi_out is its extracted layout (parasitics "c") and every other block is its
+xschem schematic. Values are the least and greatest over the row's loads and samples.
 
-Speed (R9): a whole-macro drive deck (25.03 us simulated) took 142-180 s in that run with eight
-decks side by side: about 5.7 to 7 s a simulated microsecond, against the 2 s budgeted
-(notes/macro-speed.md). The spec check took 2,269 s of the 37.9 min.
+| row | limit | tt | ss_cold | ff_hot | on | status |
+|---|---|---|---|---|---|---|
+| function_typical | 28.5..31.5 uA | 30.88..30.89 | - | - | schematic | pass |
+| function_corners | 28.5..31.5 uA | 30.88..30.89 | 30.81..30.83 | 30.96..31.16 | schematic | pass |
+| imean_typical_code | 28.5..31.5 uA | 30.88..30.89 | 30.81..30.83 | 30.96..31.16 | schematic | pass |
+| imean_trimmed | 28.5..31.5 uA | 0.2894..35.09 | - | - | schematic | fail |
+| half_period | <= 10 % | 0.4422..0.8155 | 0.4286..0.6935 | 0.5693..0.8857 | schematic | pass |
+| headroom | <= 5 % | - | 0.02859..0.259 | - | schematic | pass |
+| settling | <= 10 % | 0.1329..0.4465 | 0.0388..0.3231 | 0.02789..0.6011 | schematic | pass |
+| adaptor | 0 | 0 | 0 | 0..4 | schematic | fail |
+| offstate_leakage | <= 50 nA | - | - | 0.0001852..0.0009101 | schematic | pass |
+| overhead_power | <= 220 uW | 127.8 | - | - | schematic | pass |
+| bias_excursion | <= 10 mV | 7.879..9.085 | 7.97..9.203 | 8.366..9.608 | schematic | pass |
+| cap_residual | <= 10 mV | 6.117..7.817 | 7.161..9.357 | 5.074..6.973 | schematic | pass |
+| imean_vcc5_typical_code | 28.5..31.5 uA | 30.94 | 30.86 | 31.16 | schematic | pass |
+| open_vfb_high | <= 1.98 V | 1.695..1.695 | 1.689..1.689 | 1.695..1.695 | schematic | pass |
+| open_vfb_low | >= 0 V | -0.04203..-0.04203 | -0.04893..-0.04893 | -0.03746..-0.03746 | schematic | fail |
+| open_code | 7 | 7 | 7 | 7 | schematic | pass |
+| series_idle | <= 0.05 V | 0.009512 | 0.01122 | 0.00901 | schematic | pass |
+| series_code | 0 | 0 | 0 | 0 | schematic | pass |
+| iref_overshoot | <= 10 % | 0 | 0 | 0.03193 | schematic | pass |
+| imean_trimmed_vcc5 | 28.5..31.5 uA | 0.03687..35.18 | - | - | schematic | fail |
+| trimmed_error | <= 2.1 % | 0.1768..99.88 | - | - | schematic | fail |
+| adaptor_margin | >= 22.8 mV | 39.84..43.34 | 30.8..41.77 | 36.64..41.67 | schematic | pass |
+| trimmed_corners | <= 5 % | 0.2194..0.6177 | 0.176..0.9623 | 0.2409..0.9401 | schematic | pass |
+| divider_ratio | <= 0.5 % | 0.1389..0.1596 | 2.157..2.344 | 0.1924..0.2128 | schematic | fail |
+| phase_strobe_count | 1 | 1 | 1 | 1 | schematic | pass |
+| phase_strobe_time | 4.05..4.15 us | 4.101 | 4.102 | 4.103 | schematic | pass |
+| phase_smp_to_strobe | 2..10 ns | 4.837 | 4.488 | 6.245 | schematic | pass |
+| phase_strobe_quiet | >= 20 ns | 86.15 | 86.63 | 81.59 | schematic | pass |
+| phase_ds_lead_min | >= 2 ns | 2.982 | 2.876 | 3.764 | schematic | pass |
+| phase_ds_lead_max | <= 5 ns | 3.44 | 3.356 | 4.209 | schematic | pass |
+| phase_ds_lag_min | >= 5 ns | 10.35 | 9.325 | 13.3 | schematic | pass |
+| phase_ds_lag_max | <= 20 ns | 10.52 | 9.45 | 13.46 | schematic | pass |
+| phase_eop_after_strobe | 1 | 1 | 1 | 1 | schematic | pass |
+| phase_eop_short_pulse | 0 | 0 | 0 | 0 | schematic | pass |
+| phase_reset | 0 | 0 | 0 | 0 | schematic | pass |
+| phase_edge | <= 1 ns | 0.5038 | 0.7966 | 0.5216 | schematic | pass |
+| phase_vdd_power | <= 15 uW | 5.022 | 3.406 | 11.22 | schematic | pass |
+| comp_offset_0p9 | -12..12 mV | - | - | - | schematic | pass |
+| comp_offset_0p6 | -12..12 mV | - | - | - | schematic | pass |
+| comp_offset_0p3 | -12..12 mV | - | - | - | schematic | fail |
+| comp_decide | <= 20 ns | 6.828 | 19.89 | 4.984 | schematic | pass |
+| comp_kickback | <= 2 mV | 0.8687 | 0.7439 | 0.9025 | schematic | pass |
+| comp_elec_strobe | <= 10 mV | 4.107 | 3.652 | 4.396 | schematic | pass |
+| comp_gates_on_vfb | <= 85 fF | 29.85 | 31.71 | 27.95 | schematic | pass |
+| comp_static_current | <= 5 nA | 0.265 | 0.2975 | 0.3478 | schematic | pass |
+| divider_ratio_block | -0.5..0.5 % | 0.0755 | -0.3466 | 0.2365 | schematic | pass |
+| divider_vfb_5v | <= 1.67 V | 1.662 | 1.655 | 1.667 | schematic | pass |
+| divider_rst_leakage | <= 100 pA | - | - | 3.494 | schematic | pass |
+| ladder_tap_error | <= 0.3 % | 0.0001333 | 7.5e-05 | 0.0001667 | schematic | pass |
+| ladder_current | <= 5 uA | 4.088 | 4.895 | 3.48 | schematic | pass |
+| divider_codes | 0 | 0 | 0 | 0 | schematic | pass |
+| function_block | 28.5..31.5 uA | 30.85..30.93 | 30.79..30.87 | 30.95..31.03 | layout | pass |
 
-`make` at typical into 50 kOhm (schematic, `signoff sim ... drive --corner tt`): 30.11 uA,
-half-period deviation 1.7%, settling 0.006%, overhead 89.5 uW, bias excursion 4.8 mV, residual
-6.4 mV:
+Rows that no run gave a value for are left out: model_agreement, model_trimmed_error and the
+logic and flow rows (not built yet, signoff/pending), and startup_charge at ff_hot case 1 (ngspice
+stops, pending). Stretch rows: untrimmed_3sigma met, 28.91-32.66 uA (3 sigma about the mean of
+20 samples, against 27-33 uA; 26.97 uA with the 10/2 um units). function_block comes from
+`signoff run signoff/outstage.toml` (DRC clean in KLayout's deck and Magic's rules, LVS 27
+devices and 14 ports matched, the planted layout fault caught by lvs); the planted phase fault
+was caught by phase_strobe_quiet in signoff/tatsi.toml.
+
+**CI's cost.** 235.7 CPU minutes for the whole of `.ci/run` against the 180 asked for, 30.6
+minutes wall on 8 cores: adaptor 78, drive 58, trim 53, comp 17, the rest 28 (from the run
+folders' own times). The whole macro ran at 4.0 s a simulated microsecond (the drive decks,
+35 x 25.03 us, eight side by side) with the default charge tolerance and a 5 ns maximum step;
+chgtol 1e-16, back in the committed state, costs more (about 1.4 times on the first cut's
+figures), so the next CI will be slower still. The locked sample counts (trim 10, adaptor 6 a
+corner, untrimmed 20) and the 20 us windows are kept; what was cut is in notes/macro-speed.md.
+
+`make` at typical into 50 kOhm (extracted tatsi_out): the figures and plot below are from the
+first cut and were not regenerated in this round.
 
 ![drive at typical](doc/drive_typical.png)
 
+The drawn output stage (`make layout`; 218 x 234 um, mirror in one array with dummies, C1 and C2
+in mirror image):
+
+![tatsi_out layout](doc/tatsi_out_layout.png)
+
+
 ## Use
 
-    make          # netlists, then the whole driver at typical into 50 kOhm: its figures,
-                  # and doc/drive_typical.png (electrode current, both capacitor voltages)
-    make test     # pytest, then `signoff run` on each configuration in signoff/
+    make            # netlists, then the whole driver at typical into 50 kOhm: its figures,
+                    # and doc/drive_typical.png (electrode current, both capacitor voltages)
+    make layout     # tatsi_out drawn by Magic (build/layout/tatsi_out.gds) and doc/tatsi_out_layout.png
+    make test       # pytest, then `signoff run` on each configuration in signoff/
+    make crossings  # each block's bench at the crossings of the ranges (outside CI; notes/crossings.md)
 
-Both install the Python packages they use (requirements.txt). The project needs these tools
-on PATH and does not build them: **`signoff`** (the project's sign-off command), xschem,
-ngspice, and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). `signoff run` ends with a
-verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is on
-the pending list `signoff/pending`, which CI prints.
+The Makefile installs the Python packages the project imports (requirements.txt). The project
+needs these tools on PATH and does not build them: **`signoff`** (the project's sign-off
+command), xschem, ngspice, Magic, netgen, KLayout, and the SKY130 kit under `$PDK_ROOT` (default
+/opt/pdk). `signoff run` ends with a verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that every failure is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `xschem/` | the leaves, one block a file: tatsi_iref, tatsi_out, tatsi_ls, tatsi_phase, tatsi_cdiv, tatsi_ladder, tatsi_sacomp |
-| `spice/tatsi_top.spice` | the macro, hand-written, with its ports |
+| `xschem/` | the leaves, one block a file: tatsi_iref, tatsi_out, tatsi_ls, tatsi_phase (generated by `gen_tatsi_phase.py`, which it says), tatsi_cdiv, tatsi_ladder, tatsi_sacomp |
+| `spice/tatsi_top.spice` | the macro, hand-written |
+| `layout/` | `tatsi_out.tcl`, the drawn output stage (Magic, the kit's device generators); `tatsi_out_png.py` renders doc/tatsi_out_layout.png from the GDS |
 | `benches/` | plain ngspice decks; `host.inc` is what the host gives the macro in every whole-macro deck |
-| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`), plot |
+| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`), plot, the README's results table (`results.py`) |
 | `tests/` | pytest; `cases/` inputs written here; `fixtures/` inputs from elsewhere; `faults/` planted bugs |
-| `signoff/` | `tatsi.toml` (cells, benches, the project's own rows), `tatsi.limits.toml` (locked copy), `pending` |
-| `docs/` | `review.md` (design-review findings and what shows each), plots |
+| `signoff/` | `tatsi.toml` (kind models: leaves, tatsi_out's layout, benches, the project's own rows, the phase fault), `outstage.toml` (kind analog: tatsi_out drawn, its row and the layout fault), their locked copies `*.limits.toml`, `pending` |
+| `crossings/` | `crossings.toml`: the four crossing corners, for `make crossings` |
+| `doc/` | `design_review.rst` (each review finding and what shows it), plots |
 | `notes/` | design failures met, each with its cause and fix |

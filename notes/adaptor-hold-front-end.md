@@ -93,3 +93,14 @@ kickback at 1 mV 0.65..2.55 mV (mean 1.14); ELEC's move 4.05..4.32 mV; decision 
   back a part of it.
 - In ngspice, `compose v values $list` reads "a -b" as a - b when the list comes from a string;
   the comp bench raises every value it carries between plots so that no minus sign appears.
+
+## In the whole macro (divider_ratio)
+
+With the holds, the ratio 3 VFB / ELEC - 1 read just before SMP falls is 0.14-0.16 % at tt and
+0.19-0.21 % at ff_hot (clean-clone CI of 418a9e6, 6 samples a corner), but at ss_cold it grows
+with ELEC: 0.25 % at 25 kOhm, 0.6 % at 75, 1.6 % at 85 and 2.3 % at 95 kOhm (VFB 0.92 V, VDD
+1.62 V, 0 C; the same with chgtol 1e-16). The divider bench, with ELEC from a source, reads
+-0.35 % at ss_cold over 0.6..3.0 V. Not traced: the hold switches at 0.9 V and 1.62 V, 0 C (the
+LVT NMOS half near its threshold, the PMOS half weak) are the first suspects, as a capacitance on
+VFB that does not divide alike at every level. The codes stay right (margin at least 30.8 mV at
+ss_cold); the row stays pending.

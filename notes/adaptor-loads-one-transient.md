@@ -8,10 +8,13 @@ input, each time the opposite of their decision in the pulse before (by-hand rer
 -51 mV and 0 at +50 mV in pulses 2 and 3), and the first tries also caught the phase logic's
 race (notes/phase-race-through.md).
 
-**Cause.** The StrongARM's tail node floats between decisions and is still moving a few
-microseconds after one (the comparator bench had shown a second decision 1.1 us after a first
-differing by more than 1 mV); at 70 C it carried enough of the last decision to tip the next.
-In the product decisions are 1.25 ms apart, with 750 us of idle.
+**Cause.** Not separated. The StrongARM's tail node floats between decisions and is still
+moving a few microseconds after one (the comparator bench had shown a second decision 1.1 us
+after a first differing by more than 1 mV), and in the product decisions are 1.25 ms apart;
+but these runs also had ngspice's default charge tolerance, with which latches in this macro
+resolved the wrong way under mismatch (notes/phase-race-through.md). With one transient a load
+and the default tolerance an ff_hot sample still had four wrong codes in CI; with chgtol 1e-16,
+three ff_hot samples had none (margin 42.6-43.2 mV).
 
 **Fix.** The bench is back to one transient a load from power-up, 6.93 us each, which is also
 less simulated time than eight pulses with idles between (55 us against 59 us). The comparator

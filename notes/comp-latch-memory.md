@@ -6,7 +6,7 @@ decided 0 with its held inputs 47 mV the right way (HP 0.347 V, HN 0.300 V at th
 scratch run of the same sample with the 35 kOhm pulse first decided 1; after a 25 kOhm pulse
 (decision 0) it decided 0 again.
 
-**Cause.** The SR latch's two NOR gates sat directly on O1 and O2. A NOR2's input capacitance
+**Cause, as read then.** The SR latch's two NOR gates sat directly on O1 and O2. A NOR2's input capacitance
 depends on its other input and its output (the series PMOS node is charged or floating), so
 the regenerating pair saw unequal loads set by the last decision, and at the 0.3 V tap, where
 the pair's gain is low, that outweighed 47 mV.
@@ -20,3 +20,7 @@ inverters are now sized with their threshold near VDD (pfet_01v8 2/0.15 up, nfet
 down), so they do not move until the pair has decided; the decision time at 1 mV at ss_cold grew
 from 14.9 to 19.9 ns (comp bench, limit 20 ns). What remained at ff_hot came from the adaptor
 bench's close decisions (notes/adaptor-loads-one-transient.md).
+
+These runs had ngspice's default charge tolerance, which later proved to flip latches in this
+macro under mismatch (notes/phase-race-through.md); how much of the lean was that was not
+separated. The inverters stay: they make the O1/O2 load independent of Q in any case.

@@ -28,3 +28,20 @@ each leg of a binary-weighted mirror drawn as N separate units is N transistors.
 
 **Still open.** 2 s a microsecond is not reached (R9): the other 210 transistors and the 2 ns
 maximum step now weigh as much as tatsi_phase. CI's time for the locked rows is in the README.
+
+## This round (CPU time of CI)
+
+The first clean-clone CI of this design took 459 CPU minutes (59 min wall). Changes: the drive,
+headroom and tester decks at a 5 ns maximum step (was 2 ns); the series, startup, open and
+offstate decks already had it; the trim search stays one transient a step (notes/trim-steps-in-
+one-transient.md); the adaptor's eight loads stay one transient a load (notes/adaptor-loads-one-
+transient.md), with the strobe's run cut to 6.93 us; the comparator bench's offset bisection in 9
+steps of at most 0.2 ns. The transistor count grew (tatsi_phase 239, the comparators about 25
+each with their hold switches), so the speed came from the options alone.
+
+Clean-clone CI of commit 418a9e6 (default charge tolerance): 235.7 CPU minutes and 30.6 minutes
+wall on 8 cores; adaptor 78, drive 58, trim 53, comp 17, the rest 28 CPU minutes; the drive decks
+at 4.0 s a simulated microsecond, eight side by side. With chgtol 1e-16 back (notes/phase-race-
+through.md) it will be slower. The 180 minutes are not reached; the locked sample counts and the
+20 us windows stay. What is left: fewer transistors in tatsi_phase (149 of its 239 hold state)
+and in the comparators, and the trim search's five fresh transients (27 us a sample).

@@ -1,8 +1,8 @@
 # Whole macro at ff_hot: the discharge switches stopped after the first period
 
-Now: tatsi_phase is a different circuit (notes/phase-redesign.md) and runs right with the default
-charge tolerance at every corner (notes/phase-edges-default-tolerance.md); the [spice] chgtol line is
-dropped in the phase branch.
+Now: tatsi_phase is a different circuit (notes/phase-redesign.md). Its own bench runs right with the
+default charge tolerance at every corner (notes/phase-edges-default-tolerance.md), but the whole macro
+with mismatch does not (the end of this note), so the [spice] chgtol line stays.
 
 **Seen.** The drive bench at ff_hot gave 15.6 uA at 20 kOhm, a half-period deviation of 280%
 and 1.07 V left on a blocking capacitor; at 100 kOhm the mean was right (30.08 uA) but the
@@ -25,3 +25,8 @@ The first run of the trim bench (typical corner, before the option was in its de
 6.83 uA at 100 kOhm where the drive bench gives 30.20 uA; the same bench with the option gave
 29.88-30.23 uA over ten samples in the clean-clone CI run. That one was not rerun without the
 option to confirm the same mechanism.
+
+**Again, after the redesign.** The redesigned tatsi_phase passed its own bench at every corner
+and the crossings with the default tolerance, and the option was dropped; with mismatch drawn in
+the whole macro, trim and adaptor runs then went wrong again (notes/phase-race-through.md), and
+the option is back.

@@ -1,6 +1,6 @@
 # tatsi_phase: edges read 1.3-2.7 ns wide with ngspice's default tolerances
 
-**Seen.** With chgtol 1e-14 C and trtol 7 (ngspice's defaults, now those of every deck) and a 5 ns
+**Seen.** With chgtol 1e-14 C and trtol 7 (ngspice's defaults; every deck has chgtol 1e-16 again, notes/phase-race-through.md) and a 5 ns
 maximum step, the phase bench gave STRB's rise as 1.5 ns at tt and ST's as up to 2.7 ns at ff_hot. The
 time points showed the whole transition of STRB (0 to 1.55 V), of its driver and of the inverters in
 front of it inside one 1.3 ns step. chgtol 1e-16 alone did not cut that step.
