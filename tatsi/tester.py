@@ -48,13 +48,12 @@ def bench_vcc(rload, p):
     return max(p["vcc_min"], min(p["vcc_max"], 30e-6 * rload + p["headroom"]))
 
 
-def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, trig=None, save="i(vsense)"):
+def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
     """A whole-macro deck: the corner's header and leaves, the top, the host, a resistive load."""
     with open(os.path.join(ROOT, "spice", "tatsi_top.spice")) as f:
         top = f.read()
     with open(os.path.join(ROOT, "benches", "host.inc")) as f:
         host = f.read()
-    trig = trig or f"pwl(0 0 {T_TRIG:.6g} 0 {T_TRIG + 1e-9:.6g} {{vhost}})"
     lines = [f"* {title}", f".include {env('SIGNOFF_HEADER')}"]
     if temp is not None:
         lines.append(f".temp {temp}")    # the production trim's own temperature, after the header
@@ -65,7 +64,7 @@ def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, trig=None, save="i(v
         f".param vhost = {vdd}",
         f"vdd vdd 0 {vdd}",
         f"vcc vcc 0 {vcc}",
-        f"vtrig trigs 0 {trig}",
+        f"vtrig trigs 0 pwl(0 0 {T_TRIG:.6g} 0 {T_TRIG + 1e-9:.6g} {{vhost}})",
         host,
         "vsense elec el 0",
         f"rload el 0 {rload}",
