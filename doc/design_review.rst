@@ -47,7 +47,7 @@ on their schematics.
      - hold capacitors behind transmission gates in each comparator (the kick lands on two equal
        holds); one decision at 4.1 us
      - rows ``adaptor_margin`` (held inputs, strobe to decision), ``comp_kickback``
-     - adaptor_margin met: at least 39.8 / 30.8 / 36.6 mV (tt / ss_cold / ff_hot; ff_hot from a rerun with chgtol 1e-16: 42.6-43.2 mV over 3 samples); comp_kickback 0.74-0.90 mV
+     - adaptor_margin met: at least 39.8 / 30.8 mV (tt / ss_cold, CI of 418a9e6); ff_hot 42.6-43.2 mV over 3 samples in a rerun with chgtol 1e-16 (the CI, without it, had 4 wrong codes in one ff_hot sample); comp_kickback 0.74-0.90 mV
    * - R6
      - headroom bench set VCC from the nominal current
      - VCC from the measured ELEC of a first run
@@ -64,7 +64,7 @@ on their schematics.
      - trimmed-current budget too small for the adaptor
      - +/-2.1 % budget
      - row ``trimmed_error``; ``adaptor_margin``
-     - trimmed_error: in the CI of 418a9e6 two tt samples failed (latches under the default charge tolerance); the rerun with chgtol 1e-16 gave at most 0.36 % (samples finished, see the README)
+     - trimmed_error: in the CI of 418a9e6 two tt samples failed (latches under the default charge tolerance); the rerun with chgtol 1e-16 (10 samples, `signoff sim signoff/tatsi.toml trim --corner tt --samples 10`) gave at most 0.45 %, imean_trimmed 29.87-30.08 uA
    * - R9
      - CI too long
      - see the README: runs, options and the speed of the whole macro
@@ -80,7 +80,7 @@ on their schematics.
      - at VCC 5.0 V a 20 kOhm load gets the charge of the series switch's node each turn
      - the series switch at the cascode's source
      - rows ``imean_vcc5_typical_code`` (drive), ``imean_trimmed_vcc5`` (trim)
-     - imean_vcc5_typical_code met: 30.94 / 30.86 / 31.16 uA; imean_trimmed_vcc5 failed in two tt samples of the CI of 418a9e6 (latches under the default charge tolerance), 29.94-30.07 uA in the rerun with chgtol 1e-16
+     - imean_vcc5_typical_code met: 30.94 / 30.86 / 31.16 uA; imean_trimmed_vcc5 failed in two tt samples of the CI of 418a9e6 (latches under the default charge tolerance), 29.92-30.12 uA in the rerun with chgtol 1e-16 (10 samples)
    * - S2
      - a trim at the corner's VDD hides supply drift after trim
      - the tester trims at 1.8 V and 27 C, then applies the corner's VDD and temperature
