@@ -47,7 +47,7 @@ on their schematics.
      - hold capacitors behind transmission gates in each comparator (the kick lands on two equal
        holds); one decision at 4.1 us
      - rows ``adaptor_margin`` (held inputs, strobe to decision), ``comp_kickback``
-     - adaptor_margin met: at least 39.8 / 30.8 mV (tt / ss_cold, CI of 418a9e6); ff_hot 42.6-43.2 mV over 3 samples in a rerun with chgtol 1e-16 (the CI, without it, had 4 wrong codes in one ff_hot sample); comp_kickback 0.74-0.90 mV
+     - adaptor_margin met: at least 39.8 / 30.8 mV (tt / ss_cold, CI of 418a9e6); ff_hot 40.6-43.2 mV over all 6 samples in a rerun with chgtol 1e-16 (the CI, without it, had 4 wrong codes in one ff_hot sample); comp_kickback 0.74-0.90 mV
    * - R6
      - headroom bench set VCC from the nominal current
      - VCC from the measured ELEC of a first run
@@ -85,7 +85,7 @@ on their schematics.
      - a trim at the corner's VDD hides supply drift after trim
      - the tester trims at 1.8 V and 27 C, then applies the corner's VDD and temperature
      - rows ``imean_trimmed``, ``trimmed_error``, ``adaptor``, ``trimmed_corners``
-     - trim at 1.8 V and 27 C then the corner: trimmed_corners met at every corner (at most 0.62 / 0.96 / 0.94 % off 30 uA); adaptor 0 wrong codes at tt and ss_cold in CI, at ff_hot in the rerun with chgtol 1e-16
+     - trim at 1.8 V and 27 C then the corner: trimmed_corners met at every corner (at most 0.62 / 0.96 / 0.94 % off 30 uA); adaptor 0 wrong codes at tt and ss_cold in CI, at ff_hot in the rerun with chgtol 1e-16 (6 samples)
    * - F1
      - the strobe kicks VFB by 158 mV; the margin was read before the kick
      - holds behind transmission gates (SMP); the margin is the worst signed held VFB - held

@@ -39,8 +39,8 @@ resolving the wrong way under mismatch, and went away in reruns with chgtol 1e-1
 418a9e6 only by `chgtol=1e-16` in signoff/tatsi.toml's [spice] options, the pending list and
 documents; it has not had a whole clean-clone run of its own here. Its failing rows were rerun
 with the option (`signoff sim`, same seeds): trim at tt, 10 samples: imean_trimmed 29.87-30.08 uA, imean_trimmed_vcc5 29.92-30.12 uA,
-trimmed_error at most 0.45 %, all met; adaptor at ff_hot, 3 samples: 0 wrong codes, margin
-42.6-43.2 mV; adaptor at ss_cold, 2 samples: 0 wrong codes (divider_ratio still 2.3 % at
+trimmed_error at most 0.45 %, all met; adaptor at ff_hot, all 6 samples: 0 wrong codes, margin
+40.6-43.2 mV, trimmed_corners at most 0.84 %; adaptor at ss_cold, 2 samples: 0 wrong codes (divider_ratio still 2.3 % at
 95 kOhm); comp at tt, 10 samples: offsets met at 0.9 V (-9.0..+8.3 mV) and 0.6 V (-11.8..+9.5 mV),
 missed at 0.3 V (-9.4..+18.2 mV).
 
