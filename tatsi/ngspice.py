@@ -62,9 +62,6 @@ _ERROR = re.compile(r"error|no such command|not found|unknown|cannot|can't|could
                     re.IGNORECASE)
 # lines that fail a run whatever their stream or prefix: a vector that is not there, a failed meas
 _ALWAYS = re.compile(r"is not available|measure.*failed|meas.*failed!", re.IGNORECASE)
-# stderr lines of a transient paused by a `stop when` condition
-_PAUSE = re.compile(r"condition met: stop|doAnalyses: pause requested|simulation interrupted",
-                    re.IGNORECASE)
 # stderr lines that ngspice prints in normal runs
 _BENIGN = re.compile(r"^(warning|note|using |doing analysis|option |reference value|"
                      r"no\. of data rows|total analysis time|circuit:|initial transient)",
@@ -202,30 +199,6 @@ class Session:
         self.cmd("run")
         if self.plot() == before:
             raise NgspiceError("run made no new plot")
-
-    def advance(self, t_stop: float) -> None:
-        """Run the transient to t_stop and pause there; later calls resume it from the pause.
-
-        Between calls, `alter` changes a source or a resistor for the rest of the run, so that
-        one transient can take several steps (a trim search, several loads). Earlier stop
-        conditions are deleted first (the `save` entries of the same list are kept). Raises
-        when ngspice fails, or when the run ended before t_stop.
-        """
-        for line in self.cmd("status"):
-            m = re.match(r"\s*(\d+)\s+stop\b", line)
-            if m:
-                self.cmd(f"delete {m.group(1)}")
-        self.cmd(f"stop when time > {t_stop:.9g}")
-        self.cmd("set num_threads=1")
-        verb = "resume" if getattr(self, "_started", False) else "run"
-        self._take()
-        rc = self._lib.ngSpice_Command(verb.encode())
-        out = [ln for ln in self._take() if not _PAUSE.search(ln)]
-        self._check(verb, rc, out)
-        self._started = True
-        t = self.vector("time")
-        if t[-1] < t_stop:
-            raise NgspiceError(f"{verb}: the transient ended at {t[-1]:.6g} s, before {t_stop:.6g} s")
 
     # results
     def plot(self) -> str:

@@ -127,26 +127,3 @@ def test_workdir_receives_relative_output(tmp_path):
     with pytest.raises(NgspiceError, match="no such folder"):
         Session(CASES / "rc_step.sp", workdir=tmp_path / "none")
 
-
-def test_advance_pauses_alters_and_resumes():
-    # tau = 1 us; at 2 us R doubles (tau 2 us): 1 us later v = 1 - (1 - v(2 us)) e^-0.5
-    with Session(CASES / "rc_step.sp") as s:
-        s.cmd("save v(out)")
-        s.advance(2e-6)
-        t = s.vector("time")
-        assert 2e-6 <= t[-1] < 2.2e-6
-        v2 = v_at(s, 2e-6)
-        assert v2 == pytest.approx(1 - math.exp(-2), abs=3e-3)
-        s.cmd("alter r1 r=2k")
-        s.advance(3e-6)
-        assert v_at(s, 3e-6) == pytest.approx(1 - (1 - v2) * math.exp(-0.5), abs=2e-3)
-        # not the unaltered tau
-        assert abs(v_at(s, 3e-6) - (1 - math.exp(-3))) > 0.015
-        # the first part of the run is kept, and only the saved vector
-        assert v_at(s, 1e-6) == pytest.approx(1 - math.exp(-1), abs=3e-3)
-
-
-def test_advance_past_the_end_of_the_transient_fails():
-    with Session(CASES / "rc_step.sp") as s:
-        with pytest.raises(NgspiceError):
-            s.advance(1.0)
