@@ -121,8 +121,8 @@ inv('MU', 'UB', 'U')
 dff('MU1', 'UB', 'I1', 'nand', note='U1 flop; its output NAND gives I1 = NOT U1, 1 in reset')
 inv('MCL', 'I1', 'U1', note='U1 = NOT I1; I1 is also the counter clear')
 dff('MU2', 'U1', 'U2', 'nor', note='U2 flop: U two edges late')
-# P1N = U U1 NOT U2 + P2 T as NOT((UB + IDLE + U2)(P2B + TB)); P2B, TB are latch nodes
-m('MPN1', N, 'p1n', 'UB', 'pn1', WN, 0.15, 'P1N = NOT((UB + IDLE + U2)(P2B + TB)): start, or continue after ST2 while T')
+# P1N = U U1 NOT U2 + P2 T as NOT((UB + I1 + U2)(P2B + TB)); P2B, TB are latch nodes
+m('MPN1', N, 'p1n', 'UB', 'pn1', WN, 0.15, 'P1N = NOT((UB + I1 + U2)(P2B + TB)): start, or continue after ST2 while T')
 m('MPN2', N, 'p1n', 'I1', 'pn1', WN)
 m('MPN3', N, 'p1n', 'U2', 'pn1', WN)
 m('MPN4', N, 'pn1', 'MP2s', 'VSS', WN)
