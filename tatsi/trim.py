@@ -1,22 +1,24 @@
-"""Production trim: successive approximation of TRIM[4:0] against the measured pulse-mean current.
+"""Production trim: TRIM[4:0] from the measured pulse-mean current, in three measurements as a rule.
 
-search(measure, target_ua=30.0, bits=5) calls measure(code) -> pulse-mean current in uA, which
-must increase with the code. It
+search(measure, target_ua=30.0, bits=5, step_pct=1.0) calls measure(code) -> pulse-mean current in
+uA, which must increase with the code. The design's steps are step_pct percent of the middle code's
+current (tatsi_iref: 1 % of code 16 a unit). It
 
-1. sets the bits MSB first: a trial code keeps its new bit when measure(trial) <= target, so it
-   ends on lo, the highest code whose current is at or below the target (5 measurements);
-2. takes the two codes that bracket the target, lo and hi = lo + 1, and returns the nearer to
-   the target; on a tie, the lower code (the smaller current). hi is always a trial of step 1
-   (rejected), and lo is one too (kept) unless lo = 0, so only code 0 can need a sixth
-   measurement;
-3. at the ends: when even code 0 is above the target it returns 0 (after measuring it), when
-   even code 2**bits - 1 is at or below it returns that code.
+1. measures the middle code m = 2**(bits-1) and predicts the code c = m + round((target / I(m) - 1)
+   * 100 / step_pct), clipped to 0 .. 2**bits - 1;
+2. walks from c one code at a time to the bracket: lo, the highest code with I(lo) <= target, and
+   hi = lo + 1 with I(hi) > target (upwards while the next code is still at or below the target,
+   downwards while the code below is still above it);
+3. returns the nearer of lo and hi to the target; on a tie, the lower code (the smaller current);
+   at the ends, 0 when even code 0 is above the target, 2**bits - 1 when even that code is at or
+   below it.
 
-Five measurements, six when code 0 is measured. On a current curve that is not monotonic the search still returns a
-code of a bracket it measured (lo with I(lo) <= target and I(lo + 1) > target), the nearer of the
-two: it need not be the code nearest to the target over all codes. Example (tested): I(15) =
-30.0, I(16) = 29.9, I(17) = 30.3 uA, target 30: the search keeps bit 4 (29.9 <= 30), rejects
-every lower bit, and returns 16 (0.1 uA off) where 15 would have been exact.
+Where the prediction lands on lo or hi, that is three measurements (two where it is the middle
+code); each code the prediction is off costs one more. On a current curve that is not monotonic
+the walk still returns a code of a bracket it measured, the nearer of the two: it need not be the
+code nearest to the target over all codes. Example (tested): I(15) = 30.0, I(16) = 29.9, I(17) =
+30.3 uA, target 30: the prediction is 16, the walk measures 17 (above), and returns 16 (0.1 uA
+off) where 15 would have been exact.
 
 Any measurement that is missing (None), not a real number, not finite or not positive raises
 TrimError, and so does an exception inside measure().
@@ -53,7 +55,8 @@ def _valid(code: int, value) -> float:
     return value
 
 
-def search(measure: Callable[[int], float], target_ua: float = 30.0, bits: int = 5) -> TrimResult:
+def search(measure: Callable[[int], float], target_ua: float = 30.0, bits: int = 5,
+           step_pct: float = 1.0) -> TrimResult:
     """Trim code nearest to target_ua over codes 0 .. 2**bits - 1 (see the module's text)."""
     if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 16:
         raise TrimError(f"bits must be an integer from 1 to 16, not {bits!r}")
@@ -61,6 +64,10 @@ def search(measure: Callable[[int], float], target_ua: float = 30.0, bits: int =
         target = _valid(0, target_ua)
     except TrimError:
         raise TrimError(f"target_ua must be a positive number, not {target_ua!r}") from None
+    try:
+        step = _valid(0, step_pct)
+    except TrimError:
+        raise TrimError(f"step_pct must be a positive number, not {step_pct!r}") from None
     top = (1 << bits) - 1
     got: dict[int, float] = {}
 
@@ -73,16 +80,21 @@ def search(measure: Callable[[int], float], target_ua: float = 30.0, bits: int =
             got[code] = _valid(code, value)
         return got[code]
 
-    lo = 0
-    for bit in reversed(range(bits)):
-        trial = lo | (1 << bit)
-        if meas(trial) <= target:
-            lo = trial
-    # lo: highest code with I <= target, or 0 with I(0) not known yet
-    if lo == top:
-        return TrimResult(top, got)
-    if lo == 0 and meas(0) > target:
-        return TrimResult(0, got)
+    mid = 1 << (bits - 1)
+    c = mid + round((target / meas(mid) - 1) * 100 / step)
+    c = min(max(c, 0), top)
+    if meas(c) <= target:
+        while c < top and meas(c + 1) <= target:
+            c += 1
+        if c == top:
+            return TrimResult(top, got)
+        lo = c
+    else:
+        while c > 0 and meas(c - 1) > target:
+            c -= 1
+        if c == 0:
+            return TrimResult(0, got)
+        lo = c - 1
     hi = lo + 1
     err_lo, err_hi = abs(meas(lo) - target), abs(meas(hi) - target)
     return TrimResult(hi if err_hi < err_lo else lo, got)
