@@ -24,7 +24,7 @@ rload el ser {rload}
 cseries ser 0 {cser}
 rseries ser 0 {rshort}
 
-.tran 1n 25.03u 0 5n
+.tran 1n 25.03u 0 10n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ rload el 0 {rload}
 .control
 save i(vsense) v(elec)
 * first run: where ELEC sits
-tran 1n 8u 0 5n
+tran 1n 8u 0 10n
 meas tran elec0 avg v(elec) from=5.03u to=8u
 let vmin = 2.5
 let v20 = elec0 + 2.0
@@ -36,11 +36,11 @@ end
 set v20s = "$&v20"
 set v15s = "$&v15"
 alter vcc dc = $v20s
-tran 1n 25.03u 0 5n
+tran 1n 25.03u 0 10n
 meas tran i20 avg i(vsense) from=5.03u to=25.03u
 set i20s = "$&i20"
 alter vcc dc = $v15s
-tran 1n 25.03u 0 5n
+tran 1n 25.03u 0 10n
 meas tran i15 avg i(vsense) from=5.03u to=25.03u
 meas tran elec15 avg v(elec) from=5.03u to=25.03u
 let di_pct = 100*abs(i15 - $i20s)/$i20s

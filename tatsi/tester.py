@@ -23,7 +23,7 @@ PERIOD = 400e-9                                  # both halves, one turn each
 TRIM_WINDOW = (T_TRIG + 2.4e-6, T_TRIG + 4.4e-6) # 2 us a search step, settled (settling row)
 MEAS_WINDOW = (T_TRIG + 4e-6, T_TRIG + 24e-6)    # 20 us, as every transistor row
 ADAPTOR_LOADS = [25e3 + 10e3 * k for k in range(8)]   # 25, 35, ..., 95 kOhm
-ADAPTOR_TSTOP = T_TRIG + 5.9e-6                  # the strobe comes about 4.9 us after TRIG
+ADAPTOR_TSTOP = T_TRIG + 5.2e-6                  # the strobe comes about 4.9 us after TRIG
 PULSE_MEAN_FROM = 2.4e-6                         # after TRIG: settled (settling row)
 
 
@@ -71,7 +71,7 @@ def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
         ".control",
         f"save {save}",
         ".endc",
-        f".tran 1n {tstop:.6g} 0 5n",
+        f".tran 1n {tstop:.6g} 0 10n",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -84,7 +84,8 @@ def mean_current(s, window):
 
 
 def production_trim(p):
-    """Successive approximation at 27 C, VDD 1.8 V, 50 kOhm; returns the code and the log.
+    """Trim at 27 C, VDD 1.8 V, 50 kOhm (code 16, the predicted code, then a walk to the nearest:
+    tatsi.trim); returns the code and the log.
 
     One ngspice process for the search, one transient a step from power-up: the mirror's bias
     line settles with a time constant near 1 us, so a step taken inside a running pulse would
