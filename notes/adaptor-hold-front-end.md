@@ -104,3 +104,13 @@ with ELEC: 0.25 % at 25 kOhm, 0.6 % at 75, 1.6 % at 85 and 2.3 % at 95 kOhm (VFB
 LVT NMOS half near its threshold, the PMOS half weak) are the first suspects, as a capacitance on
 VFB that does not divide alike at every level. The codes stay right (margin at least 30.8 mV at
 ss_cold); the row stays pending.
+
+**Tried (next round).** The hold switches' NMOS halves (nfet_01v8_lvt) 1.26 um wide instead of 0.42,
+so that they follow VFB near 0.9 V at 1.62 V and 0 C (a worktree, not kept): `signoff sim
+signoff/tatsi.toml adaptor --corner ss_cold --samples 2` read divider_ratio 1.69-1.72 % (was
+2.16-2.35 %), VFB low against ELEC / 3 by 0.4 % at 25 kOhm and 1.7 % at 95 kOhm, codes right;
+but the divider bench then read divider_ratio_block -0.53 % at ss_cold (limit 0.5 %, was
+-0.35 %): the wider gates add capacitance on VFB that does not follow the MIM corner. So the
+switch is a part of it, not the whole: VFB reads low, as if Cbot grew with VFB at low VDD and
+cold, which would also fit the input pairs' gates on the holds (PMOS whose channel forms once VFB
+is far enough below their floating tail node). That is not traced; the row stays pending.

@@ -45,3 +45,23 @@ at 4.0 s a simulated microsecond, eight side by side. With chgtol 1e-16 back (no
 through.md) it will be slower. The 180 minutes are not reached; the locked sample counts and the
 20 us windows stay. What is left: fewer transistors in tatsi_phase (149 of its 239 hold state)
 and in the comparators, and the trim search's five fresh transients (27 us a sample).
+
+## Next round (CPU time of CI, chgtol 1e-16 kept)
+
+The CI after the last round ran with chgtol 1e-16 back: 51 minutes wall on the CI machine. Where the
+time goes, from a 4 us slice of the tt drive deck at 20 kOhm: 4,043 time points, 875 of them
+rejected, and about 100 of the points of each 200 ns period fall in the 10 ns after the rising CLK
+edge (DS, ST, the level shifters and the switches of tatsi_out move there), against 2 a 10 ns
+stretch elsewhere. chgtol 1e-16 nearly doubles the iterations (14,034 against 7,681); the default
+tolerance could not be kept (notes/comparator-charge-tolerance.md). Changes:
+
+- The production trim predicts the code from code 16 and the design's 1 % steps and walks to the
+  nearest: three measurements as a rule, two where the prediction is the middle code (was five).
+- The adaptor's run per load stops 5.2 us after TRIG (was 5.9): the strobe comes about 4.9 us
+  after TRIG and the comparators decide within 20 ns.
+- The drive, headroom and tester decks take a 10 ns maximum step (was 5 ns): on an 8 us slice the
+  pulse mean moved from 30.90330 to 30.90325 uA and the run took 8 % less.
+
+Seen: the adaptor at ff_hot, six mismatch samples side by side with the trim bench's ten, took 2,298
+CPU seconds (383 s a sample, 66 simulated us each: about 5.8 s a simulated microsecond with 16 runs
+on 8 cores). CI's time with these changes is in the README.
