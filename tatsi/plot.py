@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from tatsi.drive import T_WIN0, read_wrdata  # noqa: E402
 
 
-def plot(src, dst, title="TATSI drive bench (make): tt, 50 kOhm, code 16, schematic"):
+def plot(src, dst, title="TATSI drive bench (make): tt, 50 kOhm, code 16; tatsi_out extracted, the rest schematic"):
     c = read_wrdata(src, ["ielec", "vc1", "vc2"])
     t = c["time"] * 1e6
     fig, ax = plt.subplots(3, 1, figsize=(7, 6.5), dpi=90)
