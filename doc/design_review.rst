@@ -23,7 +23,7 @@ on their schematics.
      - series PMOS switch at each source's drain (between source and cascode); VBP and VCASC
        fixed, 10 pF MIM each; IBC 2 uA
      - row ``bias_excursion`` (drive.bias_mv <= 10 mV) beside ``half_period``
-     - met, extracted tatsi_out, CI of 418a9e6: bias_mv 7.9-9.1 / 8.0-9.2 / 8.4-9.6 mV (tt / ss_cold / ff_hot); half_period 0.44-0.82 / 0.43-0.69 / 0.57-0.89 %
+     - met, extracted tatsi_out, CI of 99aa060: bias_mv 7.9-9.0 / 7.8-8.8 / 8.3-9.7 mV (tt / ss_cold / ff_hot); half_period 0.42-0.71 / 0.50-0.65 / 0.50-0.65 %
    * - R2
      - ELEC floats between pulses (series C, open electrode)
      - ELEC ground switch MGND (8/0.5 um g5v0d10v5, gate IDLE); SO1 closes while ELEC is still
@@ -41,68 +41,68 @@ on their schematics.
      - bias needs VDD; SO and SD from one shifter's pair; shifters wake with OUT low; RST_N low
        forces every source off
      - row ``startup_charge`` (one case a run), ``phase_reset``
-     - startup_charge met at tt and ss_cold in every case, and at ff_hot in cases 2 and 3 (CI of 418a9e6); ff_hot case 1 gives no value (ngspice stops, pending); phase_reset 0 at every corner
+     - startup_charge missed (CI of 99aa060, pending): case 1 (VCC first) 1.50 / 1.51 pC at tt / ss_cold against 1 pC; cases 2 and 3 0.05-0.88 pC; ff_hot cases 1 and 3 give no value (ngspice stops). Earlier runs' case 1 values were not read (notes/startup-ff-hot-timestep.md); phase_reset 0 at every corner
    * - R5
      - kickback and VFB droop
      - hold capacitors behind transmission gates in each comparator (the kick lands on two equal
        holds); one decision at 4.1 us
      - rows ``adaptor_margin`` (held inputs, strobe to decision), ``comp_kickback``
-     - adaptor_margin met: at least 39.8 / 30.8 mV (tt / ss_cold, CI of 418a9e6); ff_hot 40.6-43.2 mV over all 6 samples in a rerun with chgtol 1e-16 (the CI, without it, had 4 wrong codes in one ff_hot sample); comp_kickback 0.74-0.90 mV
+     - adaptor_margin met, CI of 99aa060 (chgtol 1e-16): at least 39.6 / 30.9 / 36.6 mV (tt / ss_cold / ff_hot, 6 samples each), 0 wrong codes at every corner; comp_kickback 0.75-0.91 mV
    * - R6
      - headroom bench set VCC from the nominal current
      - VCC from the measured ELEC of a first run
      - headroom bench prints headroom_v
-     - headroom met at ss_cold: di_pct 0.03-0.26 % (35 and 100 kOhm)
+     - headroom met at ss_cold: di_pct 0.05-0.22 % (35 and 100 kOhm, CI of 99aa060)
    * - R7
      - comparator gates dominate Cbot
      - Cbot is the seven VFB-side hold MIMs plus a 0.22 pF trim; about 30 fF of gates and
        switch a comparator
      - rows ``divider_ratio`` (whole macro, MIM corners), ``divider_ratio_block``,
        ``comp_gates_on_vfb``
-     - divider_ratio met at tt (0.14-0.16 %) and ff_hot (0.19-0.21 %), missed at ss_cold (2.2-2.3 % at 95 kOhm; pending); the divider bench alone -0.35..+0.24 %; gates on VFB 28-32 fF a comparator
+     - divider_ratio met at tt (0.14-0.15 %) and ff_hot (0.19-0.21 %), missed at ss_cold (2.1-2.3 % at 95 kOhm, CI of 99aa060; pending; wider hold switches tried, notes/adaptor-hold-front-end.md); the divider bench alone -0.35..+0.24 %; gates on VFB 28-32 fF a comparator
    * - R8
      - trimmed-current budget too small for the adaptor
      - +/-2.1 % budget
      - row ``trimmed_error``; ``adaptor_margin``
-     - trimmed_error: in the CI of 418a9e6 two tt samples failed (latches under the default charge tolerance); the rerun with chgtol 1e-16 (10 samples, `signoff sim signoff/tatsi.toml trim --corner tt --samples 10`) gave at most 0.45 %, imean_trimmed 29.87-30.08 uA
+     - trimmed_error met, CI of 99aa060 (chgtol 1e-16, trim in three measurements): at most 0.45 % over 10 samples, imean_trimmed 29.87-30.08 uA
    * - R9
      - CI too long
      - see the README: runs, options and the speed of the whole macro
      - CI's wall and CPU time, seconds a simulated microsecond (README)
-     - missed: 235.7 CPU minutes and 30.6 minutes wall for .ci/run on 8 cores (CI of 418a9e6), 4.0 s a simulated microsecond; with chgtol 1e-16 back it will be more
+     - missed: 308.7 CPU minutes and 40.4 minutes wall for .ci/run on 8 cores (CI of 99aa060), 4.5-6.4 s a simulated microsecond with chgtol 1e-16, which the comparators' and flops' latches need (notes/comparator-charge-tolerance.md)
    * - R10
      - trim step and code-16 budget
      - 84-unit fixed leg, 1 % units; nearer of two codes; equal Vds for every mirror device
      - tests/test_trim.py (synthetic curves, DNL step at 15-16); row ``imean_typical_code`` at
        every corner, extracted
-     - imean_typical_code met at every corner with tatsi_out extracted: 30.88-30.89 / 30.81-30.83 / 30.96-31.16 uA (tt / ss_cold / ff_hot); trim tests pass
+     - imean_typical_code met at every corner with tatsi_out extracted: 30.87-30.89 / 30.77-30.80 / 30.97-31.07 uA (tt / ss_cold / ff_hot, CI of 99aa060); trim tests pass
    * - S1
      - at VCC 5.0 V a 20 kOhm load gets the charge of the series switch's node each turn
      - the series switch at the cascode's source
      - rows ``imean_vcc5_typical_code`` (drive), ``imean_trimmed_vcc5`` (trim)
-     - imean_vcc5_typical_code met: 30.94 / 30.86 / 31.16 uA; imean_trimmed_vcc5 failed in two tt samples of the CI of 418a9e6 (latches under the default charge tolerance), 29.92-30.12 uA in the rerun with chgtol 1e-16 (10 samples)
+     - imean_vcc5_typical_code met: 30.93 / 30.81 / 31.12 uA; imean_trimmed_vcc5 met, 29.92-30.12 uA over 10 samples (CI of 99aa060)
    * - S2
      - a trim at the corner's VDD hides supply drift after trim
      - the tester trims at 1.8 V and 27 C, then applies the corner's VDD and temperature
      - rows ``imean_trimmed``, ``trimmed_error``, ``adaptor``, ``trimmed_corners``
-     - trim at 1.8 V and 27 C then the corner: trimmed_corners met at every corner (at most 0.62 / 0.96 / 0.94 % off 30 uA); adaptor 0 wrong codes at tt and ss_cold in CI, at ff_hot in the rerun with chgtol 1e-16 (6 samples)
+     - trim at 1.8 V and 27 C then the corner: trimmed_corners met at every corner (at most 0.62 / 1.01 / 0.85 % off 30 uA); adaptor 0 wrong codes at every corner (CI of 99aa060, 6 samples each)
    * - F1
      - the strobe kicks VFB by 158 mV; the margin was read before the kick
      - holds behind transmission gates (SMP); the margin is the worst signed held VFB - held
        tap from STRB to each comparator's decision; the comparator bench loads ELEC with 0.2 pF
      - rows ``adaptor_margin``, ``comp_kickback``, ``comp_elec_strobe``
-     - adaptor_margin as in R5, taken from STRB to each decision on the held inputs; comp_elec_strobe 3.7-4.4 mV (ELEC 0.2 pF)
+     - adaptor_margin as in R5, taken from STRB to each decision on the held inputs; comp_elec_strobe 3.7-4.5 mV (ELEC 0.2 pF)
    * - F2
      - the strobe's kick moves the electrode current; half-period windows were 29 ns off the
        source edges
      - no kick on ELEC (F1); turns cut at the ST1 and ST2 rising edges; the strobe's turn printed
      - row ``half_period`` (drive.halfdev_pct, extracted), drive.strobe_halfdev_pct
-     - half_period 0.43-0.89 % at every corner, extracted; the strobe's turn at most 0.7 % (drive.strobe_halfdev_pct)
+     - half_period 0.42-0.71 % at every corner, extracted (CI of 99aa060); the strobe's turn at most 1.04 % (drive.strobe_halfdev_pct)
    * - F3
      - the mirror's 10/2 um unit gives sigma of about 3 % before trim
      - 20/4 um units, 1:10:10, separate instances; dummies at the array's ends
      - stretch row ``untrimmed_3sigma``; ``bias_excursion``; out bench with 10 samples
-     - untrimmed_3sigma (stretch) met: 28.91-32.66 uA over 20 samples (26.97 uA before); out bench 10 samples: sigma 1.4 % (3.4 % with 10/2 um units)
+     - untrimmed_3sigma (stretch) met: 28.88-32.65 uA over 20 samples (CI of 99aa060; 26.97 uA with 10/2 um units); out bench 10 samples: sigma 1.4 % (3.4 % with 10/2 um units)
    * - F4
      - the series bench could not fail
      - the 1 uF starts at a burst's build-up (0.41 V by hand: 15 mV a pulse, 3.7 % of it lost
@@ -119,12 +119,12 @@ on their schematics.
      - dynamic synchroniser latches; counter hold margin on a small skew
      - static synchroniser flops with regeneration; TSPC counter stages, one clock wire each
      - phase rows at every corner and the crossings (notes/crossings.md); drive and startup rows
-     - every phase row met at the three corners and at the crossings but phase_ds_lead_max at ss_rc_high (5.46 ns, listed in notes/crossings.md); the whole macro with mismatch still needs chgtol 1e-16 (notes/phase-race-through.md)
+     - every phase row met at the three corners and at the crossings but phase_ds_lead_max at ss_rc_high (5.46 ns, listed in notes/crossings.md); the whole macro with mismatch still needs chgtol 1e-16 (notes/phase-race-through.md, notes/comparator-charge-tolerance.md)
    * - F7
      - overhead_uw left out the host's IREF and VREFL
      - every supply of the macro counted, at the host's own rails
      - row ``overhead_power``; tests/test_drive.py (known supplies)
-     - overhead_power 127.8 uW at 100 kOhm, VCC 5.0 V, tt (at most 220), with IREF and VREFL counted
+     - overhead_power 127.1 uW at 100 kOhm, VCC 5.0 V, tt (at most 220, CI of 99aa060), with IREF and VREFL counted
    * - F8
      - the review table gave R1's result in R10's row
      - this table, in doc/design_review.rst, R10 with its own result

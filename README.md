@@ -30,19 +30,12 @@ lands on two equal hold capacitors and not on VFB, the taps or ELEC.
 ## Results
 
 **The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
-HOME) was of commit 418a9e6: 30 min 33 s wall and 235.7 CPU minutes (user 14,077 s + sys 65 s) on
-8 cores; pytest 129 passed; `signoff run signoff/outstage.toml` ended **SIGNOFF PASS**;
-`signoff run signoff/tatsi.toml` ended **SIGNOFF FAIL**. That run had ngspice's default charge
-tolerance; the failures it added (the trimmed rows, adaptor at ff_hot) were latches of tatsi_phase
-resolving the wrong way under mismatch, and went away in reruns with chgtol 1e-16
-(notes/phase-race-through.md). The committed state differs from
-418a9e6 only by `chgtol=1e-16` in signoff/tatsi.toml's [spice] options, the pending list and
-documents; it has not had a whole clean-clone run of its own here. Its failing rows were rerun
-with the option (`signoff sim`, same seeds): trim at tt, 10 samples: imean_trimmed 29.87-30.08 uA, imean_trimmed_vcc5 29.92-30.12 uA,
-trimmed_error at most 0.45 %, all met; adaptor at ff_hot, all 6 samples: 0 wrong codes, margin
-40.6-43.2 mV, trimmed_corners at most 0.84 %; adaptor at ss_cold, 2 samples: 0 wrong codes (divider_ratio still 2.3 % at
-95 kOhm); comp at tt, 10 samples: offsets met at 0.9 V (-9.0..+8.3 mV) and 0.6 V (-11.8..+9.5 mV),
-missed at 0.3 V (-9.4..+18.2 mV).
+HOME) was of commit 99aa060: 40 min 23 s wall and 308.7 CPU minutes (user 18,442 s + sys 78 s) on
+8 cores; pytest 126 passed; `signoff run signoff/outstage.toml` ended **SIGNOFF PASS**;
+`signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (48 of 59 spec items passed; each of the others is on
+signoff/pending). It ran with chgtol 1e-16 for every simulation, a 10 ns maximum step in the
+whole-macro decks and the production trim in three measurements. The commits after it change the
+plot below and documents only.
 
 The table below was written by `python3 -m tatsi.results build/signoff/tatsi
 build/signoff/outstage` from that CI run's own files. "layout" means tatsi_out extracted from its
@@ -52,30 +45,31 @@ xschem schematic. Values are the least and greatest over the row's loads and sam
 
 | row | limit | tt | ss_cold | ff_hot | on | status |
 |---|---|---|---|---|---|---|
-| function_typical | 28.5..31.5 uA | 30.88..30.89 | - | - | schematic | pass |
-| function_corners | 28.5..31.5 uA | 30.88..30.89 | 30.81..30.83 | 30.96..31.16 | schematic | pass |
-| imean_typical_code | 28.5..31.5 uA | 30.88..30.89 | 30.81..30.83 | 30.96..31.16 | schematic | pass |
-| imean_trimmed | 28.5..31.5 uA | 0.2894..35.09 | - | - | schematic | fail |
-| half_period | <= 10 % | 0.4422..0.8155 | 0.4286..0.6935 | 0.5693..0.8857 | schematic | pass |
-| headroom | <= 5 % | - | 0.02859..0.259 | - | schematic | pass |
-| settling | <= 10 % | 0.1329..0.4465 | 0.0388..0.3231 | 0.02789..0.6011 | schematic | pass |
-| adaptor | 0 | 0 | 0 | 0..4 | schematic | fail |
-| offstate_leakage | <= 50 nA | - | - | 0.0001852..0.0009101 | schematic | pass |
-| overhead_power | <= 220 uW | 127.8 | - | - | schematic | pass |
-| bias_excursion | <= 10 mV | 7.879..9.085 | 7.97..9.203 | 8.366..9.608 | schematic | pass |
-| cap_residual | <= 10 mV | 6.117..7.817 | 7.161..9.357 | 5.074..6.973 | schematic | pass |
-| imean_vcc5_typical_code | 28.5..31.5 uA | 30.94 | 30.86 | 31.16 | schematic | pass |
-| open_vfb_high | <= 1.98 V | 1.695..1.695 | 1.689..1.689 | 1.695..1.695 | schematic | pass |
-| open_vfb_low | >= 0 V | -0.04203..-0.04203 | -0.04893..-0.04893 | -0.03746..-0.03746 | schematic | fail |
+| function_typical | 28.5..31.5 uA | 30.87..30.89 | - | - | schematic | pass |
+| function_corners | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | pass |
+| imean_typical_code | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | pass |
+| imean_trimmed | 28.5..31.5 uA | 29.87..30.08 | - | - | schematic | pass |
+| half_period | <= 10 % | 0.4239..0.7108 | 0.4986..0.6469 | 0.5048..0.6527 | schematic | pass |
+| headroom | <= 5 % | - | 0.04605..0.2246 | - | schematic | pass |
+| settling | <= 10 % | 0.2376..0.496 | 0.07662..0.336 | 0.4154..0.8463 | schematic | pass |
+| adaptor | 0 | 0 | 0 | 0 | schematic | pass |
+| offstate_leakage | <= 50 nA | - | - | 0.0001843..0.0009055 | schematic | pass |
+| overhead_power | <= 220 uW | 127.1 | - | - | schematic | pass |
+| untrimmed_3sigma | 27..33 uA | 28.88..32.65 | - | - | schematic | ? (stretch) |
+| bias_excursion | <= 10 mV | 7.904..9.042 | 7.793..8.751 | 8.328..9.663 | schematic | pass |
+| cap_residual | <= 10 mV | 5.324..7.54 | 6.286..8.556 | 4.85..6.786 | schematic | pass |
+| imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.81 | 31.12 | schematic | pass |
+| open_vfb_high | <= 1.98 V | 1.697..1.697 | 1.692..1.692 | 1.7..1.7 | schematic | pass |
+| open_vfb_low | >= 0 V | -0.04326..-0.04326 | -0.05027..-0.05027 | -0.03718..-0.03718 | schematic | fail |
 | open_code | 7 | 7 | 7 | 7 | schematic | pass |
 | series_idle | <= 0.05 V | 0.009512 | 0.01122 | 0.00901 | schematic | pass |
 | series_code | 0 | 0 | 0 | 0 | schematic | pass |
 | iref_overshoot | <= 10 % | 0 | 0 | 0.03193 | schematic | pass |
-| imean_trimmed_vcc5 | 28.5..31.5 uA | 0.03687..35.18 | - | - | schematic | fail |
-| trimmed_error | <= 2.1 % | 0.1768..99.88 | - | - | schematic | fail |
-| adaptor_margin | >= 22.8 mV | 39.84..43.34 | 30.8..41.77 | 36.64..41.67 | schematic | pass |
-| trimmed_corners | <= 5 % | 0.2194..0.6177 | 0.176..0.9623 | 0.2409..0.9401 | schematic | pass |
-| divider_ratio | <= 0.5 % | 0.1389..0.1596 | 2.157..2.344 | 0.1924..0.2128 | schematic | fail |
+| imean_trimmed_vcc5 | 28.5..31.5 uA | 29.92..30.12 | - | - | schematic | pass |
+| trimmed_error | <= 2.1 % | 0.2138..0.4451 | - | - | schematic | pass |
+| adaptor_margin | >= 22.8 mV | 39.62..43.26 | 30.92..41.67 | 36.61..43.26 | schematic | pass |
+| trimmed_corners | <= 5 % | 0.2028..0.6181 | 0.2248..1.012 | 0.2361..0.8483 | schematic | pass |
+| divider_ratio | <= 0.5 % | 0.1355..0.1525 | 2.118..2.313 | 0.1926..0.2146 | schematic | fail |
 | phase_strobe_count | 1 | 1 | 1 | 1 | schematic | pass |
 | phase_strobe_time | 4.05..4.15 us | 4.101 | 4.102 | 4.103 | schematic | pass |
 | phase_smp_to_strobe | 2..10 ns | 4.837 | 4.488 | 6.245 | schematic | pass |
@@ -92,12 +86,12 @@ xschem schematic. Values are the least and greatest over the row's loads and sam
 | comp_offset_0p9 | -12..12 mV | - | - | - | schematic | pass |
 | comp_offset_0p6 | -12..12 mV | - | - | - | schematic | pass |
 | comp_offset_0p3 | -12..12 mV | - | - | - | schematic | fail |
-| comp_decide | <= 20 ns | 6.828 | 19.89 | 4.984 | schematic | pass |
-| comp_kickback | <= 2 mV | 0.8687 | 0.7439 | 0.9025 | schematic | pass |
-| comp_elec_strobe | <= 10 mV | 4.107 | 3.652 | 4.396 | schematic | pass |
-| comp_gates_on_vfb | <= 85 fF | 29.85 | 31.71 | 27.95 | schematic | pass |
-| comp_static_current | <= 5 nA | 0.265 | 0.2975 | 0.3478 | schematic | pass |
-| divider_ratio_block | -0.5..0.5 % | 0.0755 | -0.3466 | 0.2365 | schematic | pass |
+| comp_decide | <= 20 ns | 6.704 | 19.89 | 5.004 | schematic | pass |
+| comp_kickback | <= 2 mV | 0.8736 | 0.7502 | 0.9092 | schematic | pass |
+| comp_elec_strobe | <= 10 mV | 4.278 | 3.661 | 4.499 | schematic | pass |
+| comp_gates_on_vfb | <= 85 fF | 29.49 | 31.4 | 27.56 | schematic | pass |
+| comp_static_current | <= 5 nA | 0.265 | 0.2769 | 0.3477 | schematic | pass |
+| divider_ratio_block | -0.5..0.5 % | 0.07574 | -0.3466 | 0.2368 | schematic | pass |
 | divider_vfb_5v | <= 1.67 V | 1.662 | 1.655 | 1.667 | schematic | pass |
 | divider_rst_leakage | <= 100 pA | - | - | 3.494 | schematic | pass |
 | ladder_tap_error | <= 0.3 % | 0.0001333 | 7.5e-05 | 0.0001667 | schematic | pass |
@@ -106,23 +100,29 @@ xschem schematic. Values are the least and greatest over the row's loads and sam
 | function_block | 28.5..31.5 uA | 30.85..30.93 | 30.79..30.87 | 30.95..31.03 | layout | pass |
 
 Rows that no run gave a value for are left out: model_agreement, model_trimmed_error and the
-logic and flow rows (not built yet, signoff/pending), and startup_charge at ff_hot case 1 (ngspice
-stops, pending). Stretch rows: untrimmed_3sigma met, 28.91-32.66 uA (3 sigma about the mean of
-20 samples, against 27-33 uA; 26.97 uA with the 10/2 um units). function_block comes from
-`signoff run signoff/outstage.toml` (DRC clean in KLayout's deck and Magic's rules, LVS 27
-devices and 14 ports matched, the planted layout fault caught by lvs); the planted phase fault
-was caught by phase_strobe_quiet in signoff/tatsi.toml.
+logic and flow rows (not built yet, signoff/pending), and startup_charge, which has no value at
+ff_hot case 1 (ngspice stops with "timestep too small" near VCC 0.1 V, pending; the other eight
+runs gave values). Stretch rows: untrimmed_3sigma met, 28.88-32.65 uA (3 sigma about the mean of
+20 samples, against 27-33 uA). function_block comes from `signoff run signoff/outstage.toml`
+(DRC clean in KLayout's deck and Magic's rules, LVS matched, the planted layout fault caught by
+lvs); the planted phase fault was caught by phase_strobe_quiet in signoff/tatsi.toml.
 
-**CI's cost.** 235.7 CPU minutes for the whole of `.ci/run` against the 180 asked for, 30.6
-minutes wall on 8 cores: adaptor 78, drive 58, trim 53, comp 17, the rest 28 (from the run
-folders' own times). The whole macro ran at 4.0 s a simulated microsecond (the drive decks,
-35 x 25.03 us, eight side by side) with the default charge tolerance and a 5 ns maximum step;
-chgtol 1e-16, back in the committed state, costs more (about 1.4 times on the first cut's
-figures), so the next CI will be slower still. The locked sample counts (trim 10, adaptor 6 a
-corner, untrimmed 20) and the 20 us windows are kept; what was cut is in notes/macro-speed.md.
+**CI's cost.** 308.7 CPU minutes for the whole of `.ci/run` against the 180 asked for, 40.4
+minutes wall on 8 cores. From the run folders' times (each run one ngspice on one core): drive 93
+(35 runs of 25.03 us), adaptor 90 (18 samples: trim and eight loads, 66 us each), trim 77 (10
+samples, 91 us each), comp 17, headroom 12, the rest 22 CPU minutes. The whole macro ran at 4.5 to
+6.4 s a simulated microsecond, eight runs side by side. On a 2-core machine that is about 155
+minutes wall, past the 120 at which CI is cut. The cause is the charge tolerance that the latches
+need (chgtol 1e-16 nearly doubles the time points; with ngspice's default or 1e-15 the comparators
+of the whole macro decided the wrong way in mismatch samples at ff_hot with 35 mV or more of
+input, notes/comparator-charge-tolerance.md) over the locked sample counts (trim 10, adaptor 6 a
+corner, untrimmed 20) and 20 us windows, which stay. What was cut is in notes/macro-speed.md.
 
-`make` at typical into 50 kOhm (extracted tatsi_out): the figures and plot below are from the
-first cut and were not regenerated in this round.
+`make` at typical into 50 kOhm (tatsi_out extracted, the rest schematic; `make typical` on commit
+99aa060): pulse mean 30.84 uA, worst half-period 0.77 %, settling 0.57 %, overhead 103.5 uW. After
+SMP falls (about 4.9 us after TRIG) the holds leave Cbot, ELEC is a lighter node, and each handover
+reaches the load as a spike to about 36.5 uA for some 30 ns (32 uA before); the pulse mean and the
+half-period figure include it.
 
 ![drive at typical](doc/drive_typical.png)
 

@@ -64,4 +64,12 @@ tolerance could not be kept (notes/comparator-charge-tolerance.md). Changes:
 
 Seen: the adaptor at ff_hot, six mismatch samples side by side with the trim bench's ten, took 2,298
 CPU seconds (383 s a sample, 66 simulated us each: about 5.8 s a simulated microsecond with 16 runs
-on 8 cores). CI's time with these changes is in the README.
+on 8 cores).
+
+Clean-clone CI of commit 99aa060 (chgtol 1e-16, the changes above): 308.7 CPU minutes (user 18,442 s +
+sys 78 s) and 40.4 minutes wall on 8 cores; from the run folders' times drive 93, adaptor 90, trim
+77, comp 17, headroom 12, the rest 22 CPU minutes. The 180 minutes are not reached: the whole macro
+runs at 4.5-6.4 s a simulated microsecond with the tolerance its latches need, over about 2,980
+simulated microseconds that the locked sample counts and 20 us windows ask for. What is left:
+fewer transistors (tatsi_phase 249, the seven comparators 25 each) and fewer time points at the
+handovers.

@@ -22,3 +22,15 @@ while VCC is a fraction of a volt and VDD is 0: every device there is in deep su
 70 C.
 
 **Fix.** Open: the row stays pending at ff_hot for case 1 until the mirror path converges there.
+
+**Seen in the clean-clone CI of 99aa060.** The startup decks gave: case 1 (VCC first) 1.50 pC at
+tt and 1.51 pC at ss_cold, against the 1 pC of R4; case 2 0.051-0.055 pC; case 3 0.71 pC (tt)
+and 0.88 pC (ss_cold); at ff_hot case 2 0.051 pC, and cases 1 and 3 stopped with "timestep too
+small" (case 3 at 1 ns, the first time it stopped there). The tt case 1 deck rerun by hand with
+ngspice's default charge tolerance gave 1.503 pC, so the tight tolerance is not the cause. The
+values of the earlier CI runs were not read at the time: signoff reported the row as not
+measured (a run without a value), and the results table left the row out, so the 0.93 and
+0.97 pC above, from before the phase and comparator rework, were the last case 1 values read.
+Which path carries the 1.5 pC while VDD is still 0 (the level shifters' pairs at VCC, the
+sources' nodes coupled through the 10 pF capacitors, or the ELEC ground switch, open with IDLE
+at 0 V) is not traced; the row stays pending as missed and not measured.
