@@ -34,3 +34,14 @@ measured (a run without a value), and the results table left the row out, so the
 Which path carries the 1.5 pC while VDD is still 0 (the level shifters' pairs at VCC, the
 sources' nodes coupled through the 10 pF capacitors, or the ELEC ground switch, open with IDLE
 at 0 V) is not traced; the row stays pending as missed and not measured.
+
+**Trace of case 1 at tt** (the CI's deck rerun by hand with ELEC's current, the supplies, IDLE and
+the level shifters' outputs saved): while VCC ramps from 1 to 5 V over 4 us with VDD at 0, the
+electrode takes a steady 0.27-0.30 uA (ELEC 5.4-6.0 mV on 20 kOhm), which stops when the ramp
+stops (21 pA at 6 us): 1.44 pC of the 1.50 pC come from the ramp, 0.05 pC from VDD's. A current
+that follows dVCC/dt (1.25 V/us) is a capacitance of about 0.23 pF from nodes that follow VCC to
+ELEC, with the ELEC ground switch off (IDLE at 0.3-0.4 V, VDD at 0): the shifters' outputs sit at
+0 and VCC as designed (SO and SD off), and VBP and VCASC follow VCC. The charge is then about
+0.23 pF x 5 V whatever the ramp's speed. Which capacitance (the SO PMOS halves' drains in their
+VCC wells, the extracted wiring, the capacitors' bottom plates) is not separated; a ground switch
+for ELEC that is on while VDD is absent would take it. Not changed in this round.
