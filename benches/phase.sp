@@ -206,6 +206,13 @@ let rst_st_delay_ns = (t_rs1f - t_rstf)*1e9
 let edge_a = max(max(max(e_s1r, e_s1f), max(e_s2r, e_s2f)), max(max(e_d1r, e_d1f), max(e_d2r, e_d2f)))
 let edge_b = max(max(max(e_idr, e_idf), max(e_sbr, e_sbf)), max(max(e_smr, e_smf), max(e_drr, e_drf)))
 let edge_ns = max(max(edge_a, edge_b), max(e_eor, e_eof))*1e9
+* EOP's delay from the CLK edge that launches it, rise and fall (the VCC select's input delay)
+let tdr = t_eor - 150e-9
+let tdf = t_eof - 150e-9
+meas tran t_ckr when v(clk)=$&hd rise=1 td=$&tdr
+meas tran t_ckf when v(clk)=$&hd rise=1 td=$&tdf
+let clk_eop_rise_ns = (t_eor - t_ckr)*1e9
+let clk_eop_fall_ns = (t_eof - t_ckf)*1e9
 let vdd_power_uw = -ivdd*2*hd*1e6
 echo "drst_fall_us$sfx = $&drst_fall_us"
 echo "idle_fall_us$sfx = $&idle_fall_us"
@@ -230,6 +237,8 @@ echo "eop_short_count$sfx = $&eop_short_count"
 echo "reset_wrong$sfx = $&reset_wrong"
 echo "rst_st_delay_ns$sfx = $&rst_st_delay_ns"
 echo "edge_ns$sfx = $&edge_ns"
+echo "clk_eop_rise_ns$sfx = $&clk_eop_rise_ns"
+echo "clk_eop_fall_ns$sfx = $&clk_eop_fall_ns"
 echo "vdd_power_uw$sfx = $&vdd_power_uw"
 end
 .endc
