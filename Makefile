@@ -5,6 +5,8 @@
 #   make netlist    xschem leaves into build/netlist/
 #   make layout     tatsi_out drawn by Magic into build/layout/tatsi_out.gds, and its PNG
 #   make crossings  each block's bench at the crossings of the ranges (outside CI), build/crossings/
+#   make trim       the production trim on ngspice for 50 mismatch samples (outside CI):
+#                   doc/trim_production.csv and doc/trim_histogram.png
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -18,7 +20,7 @@ DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_500
 CROSSING_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_rc_high,ff_rc_low
 CROSSING_BENCHES := iref irefstep ls phase comp divider out
 
-.PHONY: all deps netlist layout typical test pytest signoff crossings clean
+.PHONY: all deps netlist layout typical test pytest signoff crossings trim clean
 
 all: typical
 
@@ -67,6 +69,14 @@ crossings: netlist layout
 	    > build/crossings/$$b.log 2>&1 || fail=1; \
 	  grep -E "^row |^$$b " build/crossings/$$b.log; \
 	done; exit $$fail
+
+# one mismatch sample a run folder, TRIM_JOBS at once; samples that fail are recorded too
+TRIM_SAMPLES ?= 50
+TRIM_JOBS    ?= 4
+trim: netlist layout
+	-signoff sim trim/production.toml production --corner tt --samples $(TRIM_SAMPLES) \
+	  -j $(TRIM_JOBS) --out build/trim > build/trim.log 2>&1
+	$(PYTHON) -m tatsi.production build/trim doc/trim_production.csv doc/trim_histogram.png
 
 clean:
 	rm -rf build

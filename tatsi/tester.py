@@ -1,4 +1,4 @@
-"""The production tester's stand-in on ngspice: `python3 -m tatsi.tester trim|adaptor`.
+"""The production tester's stand-in on ngspice: `python3 -m tatsi.tester trim|adaptor|production`.
 
 Command benches of signoff: one corner and mismatch sample a call, in $SIGNOFF_DIR, with the
 corner's $SIGNOFF_HEADER (models, seed, parameters) and $SIGNOFF_NETLIST (the leaves).
@@ -120,6 +120,17 @@ def figures_trim(p, code):
     return out
 
 
+def figures_production(code):
+    """The tester's final reading: the pulse mean at the found code, still at 27 C, VDD 1.8 V and
+    50 kOhm, over the 20 us window (`make trim`, one mismatch sample a call)."""
+    p = corner_params()
+    text = deck(f"production reading at code {code}: 27 C, VDD 1.8 V, 50 kOhm", 1.8,
+                bench_vcc(TRIM_RLOAD, p), TRIM_RLOAD, MEAS_WINDOW[1], temp=27, code=code)
+    with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
+        s.run()
+        return mean_current(s, MEAS_WINDOW)
+
+
 def expected_code(rload):
     """The group of 30 uA * R: Tk = 1 when ELEC > 0.6 + 0.3 k V."""
     elec = TARGET_UA * 1e-6 * rload
@@ -212,8 +223,8 @@ def first_fall(t, v, level, after=-np.inf):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "adaptor"):
-        print("usage: python3 -m tatsi.tester trim|adaptor", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("trim", "adaptor", "production"):
+        print("usage: python3 -m tatsi.tester trim|adaptor|production", file=sys.stderr)
         return 2
     p = corner_params()
     code, log = production_trim(p)
@@ -226,6 +237,11 @@ def main(argv):
             print(f"{name} = {i:.6g}")
         err = max(abs(i - TARGET_UA) / TARGET_UA * 100 for _, i in figs)
         print(f"err_pct = {err:.6g}")
+    elif argv[1] == "production":
+        i = figures_production(code)
+        print(f"imean_ua = {i:.6g}")
+        print(f"err_pct = {(i - TARGET_UA) / TARGET_UA * 100:.6g}")
+        print(f"code16_search_ua = {dict(log)[16]:.6g}")   # the search's first step (2 us window)
     else:
         for name, v in figures_adaptor(p, code).items():
             print(f"{name} = {v:.6g}")
