@@ -5,6 +5,8 @@
 #   make netlist    xschem leaves into build/netlist/
 #   make layout     tatsi_out drawn by Magic into build/layout/tatsi_out.gds, and its PNG
 #   make crossings  each block's bench at the crossings of the ranges (outside CI), build/crossings/
+#   make vccsel     tatsi_vccsel synthesised by Yosys into kit cells, for the loop bench
+#   make loop-walk  the loop from reset at 20 kOhm, 31 pulses (outside CI): build/loop-walk.txt
 #   make trim       the production trim on ngspice for 50 mismatch samples (outside CI):
 #                   doc/trim_production.csv and doc/trim_histogram.png
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +22,7 @@ DRIVE    := build/signoff/tatsi.sim.drive/spec/drive/tt_cseries_uf_0.0_rload_500
 CROSSING_CORNERS := ss_cold_vddhi,ff_hot_vddlo,ss_rc_high,ff_rc_low
 CROSSING_BENCHES := iref irefstep ls phase comp divider out
 
-.PHONY: all deps netlist layout typical test pytest signoff crossings trim clean
+.PHONY: all deps netlist layout vccsel typical test pytest signoff crossings trim loop-walk clean
 
 all: typical
 
@@ -55,7 +57,7 @@ typical: deps netlist
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout vccsel
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
@@ -70,11 +72,29 @@ crossings: netlist layout
 	  grep -E "^row |^$$b " build/crossings/$$b.log; \
 	done; exit $$fail
 
+# tatsi_vccsel in kit cells (typical Liberty) for the loop bench, which runs it in Icarus
+# inside ngspice (d_cosim) with the kit's functional cell models
+HDLIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+build/vccsel/tatsi_vccsel.v: rtl/tatsi_vccsel.sv
+	@mkdir -p build/vccsel
+	yosys -q -p "read_verilog -sv $<; synth -top tatsi_vccsel -flatten; \
+	  dfflibmap -liberty $(HDLIB); abc -liberty $(HDLIB); \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean; write_verilog -noattr $@"
+
+vccsel: build/vccsel/tatsi_vccsel.v
+
+# the loop's long walk, one corner; each pulse's line in build/loop-walk.txt (failures too)
+loop-walk: netlist layout vccsel
+	-signoff sim sweeps/loop_walk.toml loopwalk --corner tt --samples 0 --out build/loop-walk \
+	  > build/loop-walk.log 2>&1
+	cat build/loop-walk.log build/loop-walk/spec/loopwalk/tt/command.log | tee build/loop-walk.txt
+
 # one mismatch sample a run folder, TRIM_JOBS at once; samples that fail are recorded too
 TRIM_SAMPLES ?= 50
 TRIM_JOBS    ?= 4
 trim: netlist layout
-	-signoff sim trim/production.toml production --corner tt --samples $(TRIM_SAMPLES) \
+	-signoff sim sweeps/production.toml production --corner tt --samples $(TRIM_SAMPLES) \
 	  -j $(TRIM_JOBS) --out build/trim > build/trim.log 2>&1
 	$(PYTHON) -m tatsi.production build/trim doc/trim_production.csv doc/trim_histogram.png
 
