@@ -19,9 +19,10 @@ module tatsi_vccsel (
     output logic [2:0] vsel
 );
 
-  // reset: asserted at once by rst_n, released at a falling edge after two flops
+  // reset: asserted at once by rst_n, released at a rising edge after two flops, half a
+  // period before the registers' next edge (recovery and removal 100 ns each)
   logic [1:0] rsync;
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rsync <= 2'b00;
     else        rsync <= {rsync[0], 1'b1};
   wire rst_q_n = rsync[1];

@@ -1,0 +1,23 @@
+#!/bin/sh
+# tatsi_vccsel through the kit's stock OpenROAD flow (signoff bench "flow"), from the
+# project's root: sh flow/run.sh [WORK_HOME], default build/flow (emptied first).
+# The synthesised netlist of kit cells stays at
+#   WORK_HOME/results/sky130hd/tatsi_vccsel/base/1_2_yosys.v   (after synthesis)
+#   WORK_HOME/results/sky130hd/tatsi_vccsel/base/6_final.v     (routed, with hold buffers)
+set -u
+root=$(pwd)
+work=${1:-build/flow}
+case $work in /*) ;; *) work=$root/$work ;; esac
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS at FLOW_HOME=${FLOW_HOME:-}"
+[ -f "$root/flow/config.mk" ] || fail "run from the project's root"
+rm -rf "$work" && mkdir -p "$work" || fail "cannot make $work"
+
+start=$(date +%s)
+TATSI_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  TATSI_ROOT="$root" finish >"$work/make.log" 2>&1 || { tail -30 "$work/make.log" >&2; fail "ORFS make failed (see $work/make.log)"; }
+echo "flow: ORFS finish in $(( $(date +%s) - start )) s wall, work folder $work"
+
+python3 "$root/flow/flow_report.py" "$work"
