@@ -5,6 +5,8 @@
 #   make netlist    xschem leaves into build/netlist/
 #   make layout     tatsi_out drawn by Magic into build/layout/tatsi_out.gds, and its PNG
 #   make crossings  each block's bench at the crossings of the ranges (outside CI), build/crossings/
+#   make logic      tatsi_vccsel: Verilator's lint and the Icarus bench, into build/logic/
+#   make flow       tatsi_vccsel through the stock OpenROAD flow (sky130hd), into build/flow/
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -70,3 +72,11 @@ crossings: netlist layout
 
 clean:
 	rm -rf build
+
+# the VCC select logic and its flow (signoff benches logic and flow)
+.PHONY: logic flow
+logic:
+	sh tb/run.sh rtl/tatsi_vccsel.sv build/logic
+
+flow:
+	sh flow/run.sh build/flow

@@ -1,7 +1,7 @@
 #!/bin/sh
 # tatsi_vccsel through the kit's stock OpenROAD flow (signoff bench "flow"), from the
 # project's root: sh flow/run.sh [WORK_HOME], default build/flow (emptied first).
-# The synthesised netlist of kit cells stays at
+# The netlist of kit cells stays at
 #   WORK_HOME/results/sky130hd/tatsi_vccsel/base/1_2_yosys.v   (after synthesis)
 #   WORK_HOME/results/sky130hd/tatsi_vccsel/base/6_final.v     (routed, with hold buffers)
 set -u
@@ -20,4 +20,8 @@ TATSI_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_
   TATSI_ROOT="$root" finish >"$work/make.log" 2>&1 || { tail -30 "$work/make.log" >&2; fail "ORFS make failed (see $work/make.log)"; }
 echo "flow: ORFS finish in $(( $(date +%s) - start )) s wall, work folder $work"
 
-python3 "$root/flow/flow_report.py" "$work"
+python3 "$root/flow/flow_report.py" "$work" || fail "no figures from the flow's reports"
+
+# the routed netlist (kit cells, hold buffers) in the logic bench: gate_failures, gate_unknown_outputs
+sh tb/run.sh -g "$work/results/sky130hd/tatsi_vccsel/base/6_final.v" "$work/gates" \
+  || fail "the logic bench on the routed netlist did not run"

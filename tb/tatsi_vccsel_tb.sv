@@ -11,6 +11,8 @@ module tatsi_vccsel_tb;
   localparam int SEED = 20261223;   // fixed seed of the random sequence
   localparam int NRAND = 6000;      // random pulses
   localparam real PERIOD = 200.0;
+  localparam real SETTLE = 10.0;    // outputs are read this long after the edge that moves them
+                                    // (the routed netlist's cells have unit delays)
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -95,7 +97,7 @@ module tatsi_vccsel_tb;
 
   always @(negedge clk)
     if (armed) begin
-      #1;
+      #(SETTLE);
       if (unknown_out()) begin
         unknown++;
         if (unknown <= 20) $display("unknown at %t: code %b vsel %b", $time, code, vsel);
@@ -130,13 +132,13 @@ module tatsi_vccsel_tb;
     eop = 1'b1;
     model_pulse(t);
     pulses++;
-    @(negedge clk) #1 check("EOP taken");
+    @(negedge clk) #(SETTLE) check("EOP taken");
     repeat (width) @(posedge clk);
     #(launch) eop = 1'b0;
-    @(negedge clk) #1 check("after EOP");
+    @(negedge clk) #(SETTLE) check("after EOP");
     // between pulses therm holds the last decision; here it is anything until the next strobe
     @(posedge clk) #(launch) therm = 7'($random(seed));
-    @(negedge clk) #1 check("therm moved");
+    @(negedge clk) #(SETTLE) check("therm moved");
   endtask
 
   task automatic pulses_of(input int c, input int n);
@@ -148,7 +150,7 @@ module tatsi_vccsel_tb;
     @(posedge clk) #(at) rst_n = 1'b0;
     model_reset();
     resets++;
-    #1 check("reset, at once");
+    #(SETTLE) check("reset, at once");
     armed = 1;
     repeat (hold) @(posedge clk);
     #(at) rst_n = 1'b1;
@@ -239,19 +241,19 @@ module tatsi_vccsel_tb;
     // reset while EOP is high, EOP still high when it ends: that pulse is not taken
     pulses_of(0, 2);
     @(posedge clk) #(launch) eop = 1'b1;
-    @(negedge clk) #1;
+    @(negedge clk) #(SETTLE);
     model_pulse(therm);   // taken at this falling edge, before the reset
     pulses++;
     check("EOP before a reset");
     #20 rst_n = 1'b0;
     model_reset();
     resets++;
-    #1 check("reset during EOP");
+    #(SETTLE) check("reset during EOP");
     repeat (2) @(posedge clk);
     #30 rst_n = 1'b1;
     repeat (4) @(posedge clk);
     #(launch) eop = 1'b0;
-    @(negedge clk) #1 check("EOP across the reset's end");
+    @(negedge clk) #(SETTLE) check("EOP across the reset's end");
     expect_vsel(7, "EOP across the reset's end");
 
     // seeded random: codes near vsel, bubbles, long EOPs, launch delays, resets

@@ -80,3 +80,25 @@ def test_lint_warning_fails(tmp_path):
     rc, figs = bench(slip(tmp_path, "  logic       eop_q;", "  logic       spare;\n  logic       eop_q;"), tmp_path)
     assert rc != 0
     assert figs == {}
+
+
+def gates(netlist, out):
+    r = subprocess.run(['sh', 'tb/run.sh', '-g', str(netlist), str(out)], cwd=ROOT, capture_output=True, text=True)
+    figs = dict((m.group(1), int(m.group(2)))
+                for m in re.finditer(r'^(gate_failures|gate_unknown_outputs) = (\d+)$', r.stdout, re.M))
+    return r.returncode, figs
+
+
+def test_netlist_mode_catches_a_stuck_netlist(tmp_path):
+    rc, figs = gates(os.path.join(ROOT, 'tests', 'cases', 'vccsel_gates_stuck.v'), tmp_path)
+    assert rc == 0
+    assert figs['gate_failures'] > 0
+    assert figs['gate_unknown_outputs'] == 0
+
+
+def test_netlist_mode_garbled_fails(tmp_path):
+    p = tmp_path / 'n.v'
+    p.write_text(open(os.path.join(ROOT, 'tests', 'cases', 'vccsel_gates_stuck.v')).read().replace('endmodule', ''))
+    rc, figs = gates(p, tmp_path)
+    assert rc != 0
+    assert figs == {}
