@@ -9,11 +9,12 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# EOP and therm change this long after a rising CLK edge at the pin (tatsi_phase's
-# clock-to-EOP, min and max over corners; the comparators' latches switch microseconds before
-# EOP, so therm is bounded by the same figures). The registers take both at the falling edge.
-set eop_min 1.0
-set eop_max 3.0
+# EOP changes 0.29 ns (ff_hot, fall) to 0.91 ns (ss_cold, rise) after a rising CLK edge at
+# tatsi_phase's CLK pin (phase bench, schematic); the registers take it at the falling edge.
+# therm changes with the comparators' decision about 300 ns before EOP rises and is read only at
+# the edge that takes EOP; it is given EOP's figures.
+set eop_min 0.29
+set eop_max 0.91
 set launched [get_ports {eop therm[*]}]
 set_input_delay -clock clk -min $eop_min $launched
 set_input_delay -clock clk -max $eop_max $launched

@@ -14,5 +14,6 @@ same-edge path, as short as the flop's clock-to-Q.
 period (100 ns) before their next edge. Same flow, same settings: that removal check reads
 99.52 ns (fast corner). The worst hold slack is now a reg-to-reg path on the falling edge
 (below[1]/D, 0.13 ns after the flow's hold repair), as in any one-edge design; EOP's own hold
-(input eop to eop_q at the falling edge) reads 100.37 ns (read with OpenSTA on 6_final.odb and
-6_final.spef, both corners loaded).
+(input eop to eop_q at the falling edge) read 100.37 ns with a 1 ns minimum input delay (OpenSTA
+on 6_final.odb, 6_final.sdc and 6_final.spef, both corners loaded); notes/vccsel-first-cut.md
+has it at the measured 0.29 ns.
