@@ -5,7 +5,8 @@
 setup_slack_ns, hold_slack_ns: the finish stage's worst slack (6_report.json,
 finish__timing__setup__ws and __hold__ws), which OpenSTA takes over every corner of the session;
 the session must have read both the slow and the fast Liberty (6_report.log).
-violations = detailed-route DRC errors + antenna-violating nets (5_2_route.json)
+violations = KLayout DRC items of the final GDS (6_drc.lyrdb, the flow's `make drc`)
+           + detailed-route DRC errors + antenna-violating nets (5_2_route.json)
            + max slew, max capacitance and max fanout violations at finish (6_report.json).
 A missing file, key or corner, or a value that is not a number, is an error (exit 1).
 """
@@ -14,6 +15,7 @@ import math
 import os
 import re
 import sys
+import xml.etree.ElementTree as ET
 
 STAGE_DIR = 'sky130hd/tatsi_vccsel/base'
 CORNERS = ('slow', 'fast')
@@ -60,6 +62,22 @@ def corners_read(log_path):
         return set(re.findall(r'^read_liberty -corner (\S+) ', f.read(), re.M))
 
 
+def drc_items(path, top='tatsi_vccsel'):
+    """Items of a KLayout report database; it must be of the block's top cell."""
+    if not os.path.isfile(path):
+        raise FlowReportError('missing report %s' % path)
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise FlowReportError('unreadable report %s: %s' % (path, e))
+    items = root.find('items')
+    if root.tag != 'report-database' or items is None:
+        raise FlowReportError('%s is not a KLayout report database' % path)
+    if root.findtext('top-cell') != top:
+        raise FlowReportError('%s is of cell %r, not %s' % (path, root.findtext('top-cell'), top))
+    return len(items.findall('item'))
+
+
 def figures(work_home):
     logs = os.path.join(work_home, 'logs', STAGE_DIR)
     finish_path = os.path.join(logs, '6_report.json')
@@ -71,7 +89,8 @@ def figures(work_home):
         raise FlowReportError('the finish session did not read corner(s) %s' % ', '.join(sorted(missing)))
     setup = _number(finish, 'finish__timing__setup__ws', finish_path)
     hold = _number(finish, 'finish__timing__hold__ws', finish_path)
-    violations = sum(_count(route, k, route_path) for k in ROUTE_KEYS)
+    violations = drc_items(os.path.join(work_home, 'reports', STAGE_DIR, '6_drc.lyrdb'))
+    violations += sum(_count(route, k, route_path) for k in ROUTE_KEYS)
     violations += sum(_count(finish, k, finish_path) for k in FINISH_DRV_KEYS)
     return {'setup_slack_ns': setup, 'hold_slack_ns': hold, 'violations': violations}
 

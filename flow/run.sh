@@ -18,7 +18,15 @@ rm -rf "$work" && mkdir -p "$work" || fail "cannot make $work"
 start=$(date +%s)
 TATSI_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   TATSI_ROOT="$root" finish >"$work/make.log" 2>&1 || { tail -30 "$work/make.log" >&2; fail "ORFS make failed (see $work/make.log)"; }
-echo "flow: ORFS finish in $(( $(date +%s) - start )) s wall, work folder $work"
+
+# the flow's KLayout DRC of 6_final.gds, with the kit deck's threads(4) made threads(1)
+deck=$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc
+sed 's/^threads(4)$/threads(1)/' "$deck" >"$work/sky130hd.lydrc" && grep -qx 'threads(1)' "$work/sky130hd.lydrc" \
+  || fail "cannot make a one-thread copy of $deck"
+TATSI_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  TATSI_ROOT="$root" KLAYOUT_DRC_FILE="$work/sky130hd.lydrc" drc >"$work/drc.log" 2>&1 \
+  || { tail -30 "$work/drc.log" >&2; fail "ORFS make drc failed (see $work/drc.log)"; }
+echo "flow: ORFS finish and drc in $(( $(date +%s) - start )) s wall, work folder $work"
 
 python3 "$root/flow/flow_report.py" "$work" || fail "no figures from the flow's reports"
 

@@ -14,6 +14,7 @@ import flow_report  # noqa: E402
 
 CASE = os.path.join(ROOT, 'tests', 'cases', 'flow_reports')
 STAGE = os.path.join('logs', 'sky130hd', 'tatsi_vccsel', 'base')
+DRC = os.path.join('reports', 'sky130hd', 'tatsi_vccsel', 'base')
 
 
 @pytest.fixture
@@ -42,14 +43,15 @@ def test_known_reports():
     f = flow_report.figures(CASE)
     assert f['setup_slack_ns'] == pytest.approx(56.5756)
     assert f['hold_slack_ns'] == pytest.approx(0.133753)
-    # drc 1 + antenna nets 2 + slew 4 + cap 8 + fanout 16; not iterations, pins or timing counts
-    assert f['violations'] == 31
+    # KLayout DRC 1 + route DRC 2 + antenna nets 4 + slew 8 + cap 16 + fanout 32; not iterations,
+    # pins or timing counts
+    assert f['violations'] == 63
 
 
 def test_printed_lines():
     r = run(CASE)
     assert r.returncode == 0
-    assert r.stdout.splitlines() == ['setup_slack_ns = 56.5756', 'hold_slack_ns = 0.1338', 'violations = 31']
+    assert r.stdout.splitlines() == ['setup_slack_ns = 56.5756', 'hold_slack_ns = 0.1338', 'violations = 63']
 
 
 def test_negative_slacks_keep_their_sign(work):
@@ -60,6 +62,9 @@ def test_negative_slacks_keep_their_sign(work):
 
 
 def test_clean_route(work):
+    lyrdb = work / 'reports' / 'sky130hd' / 'tatsi_vccsel' / 'base' / '6_drc.lyrdb'
+    text = lyrdb.read_text()
+    lyrdb.write_text(text[:text.index('  <item>')] + text[text.index(' </items>'):])
     edit_json(work, '5_2_route.json', detailedroute__route__drc_errors=0,
               detailedroute__antenna__violating__nets=0)
     edit_json(work, '6_report.json', finish__timing__drv__max_slew=0, finish__timing__drv__max_cap=0,
@@ -67,9 +72,10 @@ def test_clean_route(work):
     assert flow_report.figures(work)['violations'] == 0
 
 
-@pytest.mark.parametrize('name', ['6_report.json', '5_2_route.json', '6_report.log'])
+@pytest.mark.parametrize('name', [os.path.join(STAGE, '6_report.json'), os.path.join(STAGE, '5_2_route.json'),
+                                  os.path.join(STAGE, '6_report.log'), os.path.join(DRC, '6_drc.lyrdb')])
 def test_missing_report_fails(work, name):
-    os.remove(work / STAGE / name)
+    os.remove(work / name)
     r = run(work)
     assert r.returncode == 1
     assert r.stdout == ''
@@ -110,3 +116,21 @@ def test_one_corner_only_fails(work, corner):
     r = run(work)
     assert r.returncode == 1
     assert corner in r.stderr
+
+
+def test_drc_not_supported_text_fails(work):
+    # what the flow's make drc writes where a platform has no deck
+    (work / DRC / '6_drc.lyrdb').write_text('DRC not supported on this platform\n')
+    assert run(work).returncode == 1
+
+
+def test_drc_of_another_cell_fails(work):
+    path = work / DRC / '6_drc.lyrdb'
+    path.write_text(path.read_text().replace('<top-cell>tatsi_vccsel</top-cell>', '<top-cell>nokit_top</top-cell>'))
+    assert run(work).returncode == 1
+
+
+def test_drc_cut_short_fails(work):
+    path = work / DRC / '6_drc.lyrdb'
+    path.write_text(path.read_text()[:-200])
+    assert run(work).returncode == 1

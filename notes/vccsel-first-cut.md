@@ -24,11 +24,11 @@ ss_100C_1v60 and fast ff_n40C_1v95, 5 % derate, 0.25 ns uncertainty, HOLD_SLACK_
 |---|---|
 | setup_slack_ns (worst of both corners: vsel and code to the outputs, 40 ns kept for the host) | 56.58 |
 | hold_slack_ns (worst of both corners: below[1], reg to reg on the falling edge) | 0.134 |
-| violations (route DRC, antenna nets, slew, capacitance, fanout) | 0 |
+| violations (KLayout DRC of 6_final.gds, route DRC, antenna nets, slew, capacitance, fanout) | 0 |
 | gate_failures, gate_unknown_outputs (the logic bench on 6_final.v, 1 ns a cell) | 0, 0 |
 | input eop: setup, hold (OpenSTA on 6_final.odb/.sdc/.spef, both corners) | 96.78, 99.66 ns |
 | input therm: setup, hold (same) | 90.70, 100.00 ns |
-| run time of `signoff sim ... flow` | 2 min 18 s wall, 2 min 20 s CPU (user + sys) |
+| run time of `signoff sim ... flow` (ORFS to finish, its drc, the bench on 6_final.v) | 2 min 28 s wall, 2 min 29 s CPU (user + sys) |
 
 The netlists of kit cells are build/flow/results/sky130hd/tatsi_vccsel/base/1_2_yosys.v
 (synthesised) and 6_final.v (routed, with the hold and port buffers).
