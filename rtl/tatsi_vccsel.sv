@@ -6,7 +6,7 @@
 // step after four pulses in a row with code < vsel; a pulse with code >= vsel breaks the run.
 // Reset sets vsel = 7 (most compliance first).
 //
-// EOP and therm come from transistor logic on the same CLK (5 MHz, 200 ns), launched a few ns
+// EOP and therm come from transistor logic on the same CLK (5 MHz, 200 ns), launched 0.3-0.9 ns
 // after a rising edge. Every register here takes them at the falling edge, 100 ns from either
 // of their edges, so hold holds against tatsi_phase's clock-to-EOP delay whatever the clock
 // tree adds (F11). EOP is one period high; its rise is taken once (eop high, eop_q low).
@@ -20,7 +20,7 @@ module tatsi_vccsel (
 );
 
   // reset: asserted at once by rst_n, released at a rising edge after two flops, half a
-  // period before the registers' next edge (recovery and removal 100 ns each)
+  // period before the registers' next edge (recovery and removal about 100 ns each)
   logic [1:0] rsync;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rsync <= 2'b00;
