@@ -9,6 +9,8 @@
 #   make loop-walk  the loop from reset at 20 kOhm, 31 pulses (outside CI): build/loop-walk.txt
 #   make trim       the production trim on ngspice for 50 mismatch samples (outside CI):
 #                   doc/trim_production.csv and doc/trim_histogram.png
+#   make logic      tatsi_vccsel: Verilator's lint and the Icarus bench, into build/logic/
+#   make flow       tatsi_vccsel through the stock OpenROAD flow (sky130hd), into build/flow/
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -100,3 +102,11 @@ trim: netlist layout
 
 clean:
 	rm -rf build
+
+# the VCC select logic and its flow (signoff benches logic and flow)
+.PHONY: logic flow
+logic:
+	sh tb/run.sh rtl/tatsi_vccsel.sv build/logic
+
+flow:
+	sh flow/run.sh build/flow
