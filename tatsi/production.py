@@ -2,7 +2,7 @@
 
     python3 -m tatsi.production RUN_DIR OUT_CSV [OUT_PNG]
 
-RUN_DIR is the folder of `signoff sim trim/production.toml production` (spec/production/
+RUN_DIR is the folder of `signoff sim sweeps/production.toml production` (spec/production/
 tt_sample_N/, each with the seed in header.spice and the tester's lines in command.log). A sample
 whose log has no code or no current is recorded as failed, with the log's last line, and still
 counted. The CSV says what made it; the PNG is the datasheet's histogram of the trimmed current.
