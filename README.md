@@ -139,11 +139,17 @@ in mirror image):
     make layout     # tatsi_out drawn by Magic (build/layout/tatsi_out.gds) and doc/tatsi_out_layout.png
     make test       # pytest, then `signoff run` on each configuration in signoff/
     make crossings  # each block's bench at the crossings of the ranges (outside CI; notes/crossings.md)
+    make logic      # tatsi_vccsel: Verilator's lint and the self-checking Icarus bench
+    make flow       # tatsi_vccsel through the stock OpenROAD flow on sky130hd (slow and fast corners)
+    make vccsel     # tatsi_vccsel synthesised by Yosys into kit cells, for the loop bench
+    make trim       # the production trim for 50 mismatch samples (outside CI): doc/trim_production.csv
+    make loop-walk  # the loop from reset at 20 kOhm, 31 pulses (outside CI): build/loop-walk.txt
 
 The Makefile installs the Python packages the project imports (requirements.txt). The project
 needs these tools on PATH and does not build them: **`signoff`** (the project's sign-off
-command), xschem, ngspice, Magic, netgen, KLayout, and the SKY130 kit under `$PDK_ROOT` (default
-/opt/pdk). `signoff run` ends with a verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF
+command), xschem, ngspice (with its XSPICE code models and d_cosim for Icarus), Magic, netgen,
+KLayout, Yosys, Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (default /opt/orfs/flow), and the SKY130 kit under `$PDK_ROOT` (default /opt/pdk). `signoff run` ends with a verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that every failure is on the pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
@@ -154,9 +160,13 @@ OPEN means that every failure is on the pending list `signoff/pending`, which CI
 | `spice/tatsi_top.spice` | the macro, hand-written |
 | `layout/` | `tatsi_out.tcl`, the drawn output stage (Magic, the kit's device generators); `tatsi_out_png.py` renders doc/tatsi_out_layout.png from the GDS |
 | `benches/` | plain ngspice decks; `host.inc` is what the host gives the macro in every whole-macro deck |
-| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`), plot, the README's results table (`results.py`) |
+| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the model of errors and noise (`model.py`) and its bench (`modelbench.py`), the loop bench (`loop.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`), plot, the production record (`production.py`), the README's results table (`results.py`) and the datasheet's (`datasheet.py`) |
 | `tests/` | pytest; `cases/` inputs written here; `fixtures/` inputs from elsewhere; `faults/` planted bugs |
 | `signoff/` | `tatsi.toml` (kind models: leaves, tatsi_out's layout, benches, the project's own rows, the phase fault), `outstage.toml` (kind analog: tatsi_out drawn, its row and the layout fault), their locked copies `*.limits.toml`, `pending` |
+| `rtl/` | `tatsi_vccsel.sv`, the VCC select (synthesisable SystemVerilog) |
+| `tb/` | its self-checking Icarus bench around a reference model of the rule, and `run.sh` (lint, compile, run) |
+| `flow/` | `run.sh`, `config.mk`, `tatsi_vccsel.sdc`: the stock OpenROAD flow on sky130hd, and `flow_report.py`, which reads its reports |
 | `crossings/` | `crossings.toml`: the four crossing corners, for `make crossings` |
-| `doc/` | `design_review.rst` (each review finding and what shows it), plots |
+| `sweeps/` | configurations of the make targets outside CI: `production.toml` (make trim), `loop_walk.toml` (make loop-walk) |
+| `doc/` | `datasheet.md` (the reference manual; its table and adaptor plot by `tatsi/datasheet.py`), `design_review.rst` (each review finding and what shows it), `trim_production.csv` (make trim), plots |
 | `notes/` | design failures met, each with its cause and fix |
