@@ -32,10 +32,14 @@ on their schematics.
      - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner
    * - R3
      - the VCC select has no pulse timing; the loop is never simulated
-     - EOP from tatsi_phase, only after a pulse whose strobe fired; one decision a pulse
-     - phase rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; the logic and loop
-       benches
-     - EOP: one EOP after a pulse with its strobe, none after a short pulse, at every corner and the four crossings; tatsi_vccsel and the loop bench are not built yet (signoff/pending)
+     - EOP from tatsi_phase, only after a pulse whose strobe fired; one decision a pulse;
+       tatsi_vccsel (rtl/) takes EOP and T[7:1] at the falling CLK edge; the loop bench runs the
+       whole macro with the synthesised tatsi_vccsel (Yosys, kit cells, in Icarus through
+       ngspice's d_cosim) and a host that sets VCC = 2.9 + 0.3 VSEL between pulses
+     - phase rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; ``logic_bench``,
+       ``logic_reset``; loop rows ``loop_vsel``, ``loop_code``, ``loop_current`` (tt);
+       ``make loop-walk``
+     - EOP: one after a pulse with its strobe, none after a short pulse, at every corner; logic bench 0 failures, 0 unknown outputs; loop at tt (`signoff sim signoff/tatsi.toml loop --corner tt`, on the commit that merged tatsi_vccsel): 8 pulses, codes and VSEL as the rule (7, 7, 7, 7, 6, 6, 7, 7), 30.81-30.97 uA every pulse
    * - R4
      - power-up in either order makes a DC path around Ck
      - bias needs VDD; SO and SD from one shifter's pair; shifters wake with OUT low; RST_N low
@@ -139,12 +143,18 @@ on their schematics.
      - SMP falls at least 81.6 ns from any tatsi_out control edge; DS lead 2.9-4.2 ns, lag 9.3-13.5 ns at the three corners; adaptor margin as in R5
    * - F10
      - the VSEL rule cannot follow a load step
-     - (the logic)
-     - logic bench and loop bench
-     - not built yet (tatsi_vccsel, signoff/pending)
+     - tatsi_vccsel: to 7 where CODE >= VSEL + 3, else up to CODE; down one step after four
+       pulses below
+     - ``logic_bench`` (directed: the jump to 7 from VSEL 0, 1 and 3; 6000 random pulses against
+       the bench's own model of the rule); the planted fault ``vccsel_jump_compare`` (> for >=);
+       ``loop_current``; ``make loop-walk`` (VSEL 0 at 20 kOhm, then 100 kOhm)
+     - logic bench 0 failures over 6120 pulses; the fault reads 156 failures; loop: VSEL back to 7 in the pulse after the step to 100 kOhm, 30.81 uA in that pulse at VCC 4.7 V
    * - F11
      - EOP after a pulse with no strobe; EOP's capture races the synthesised clock tree
-     - EOP = Fs NOT U2: only after a pulse whose strobe fired
-     - rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; the capture side comes with the
-       logic and its flow
-     - EOP: one after a pulse with a strobe, none after a pulse that ended before it, at every corner
+     - EOP = Fs NOT U2: only after a pulse whose strobe fired; tatsi_vccsel takes EOP at the
+       falling CLK edge, about 100 ns from its edges; the flow's SDC gives EOP and T the
+       measured 0.29-0.91 ns after CLK rises (phase bench, ``clk_eop_rise_ns_fine``,
+       ``clk_eop_fall_ns_fine``, three corners)
+     - rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; ``flow_hold``,
+       ``flow_setup`` (stock OpenROAD flow, slow and fast corners, 5 % derate)
+     - EOP as in R3; flow (`signoff sim signoff/tatsi.toml flow`): setup 56.58 ns, hold 0.134 ns (register to register), input EOP hold 99.66 ns, 0 violations
