@@ -190,22 +190,25 @@ def handover_charge(i_mean, i_turn, t_turn=T_TURN):
 
 @dataclass
 class Output:
-    """The switched sources at the corner: I_mean = I_dc (1 - droop) f(h) + q(R) / T, where
-    I_dc = N I_in is the mean DC current of the two sources."""
+    """The switched sources at the corner: I_mean = I_dc (1 - droop) f(h) + q(R, T) / T_turn,
+    where I_dc = N I_in is the mean DC current of the two sources."""
     droop: float
-    q_turn: dict             # load (Ohm) -> handover charge a turn (C)
+    q_turn: dict             # temperature (C) -> {load (Ohm) -> handover charge a turn (C)}
     headroom: Headroom
 
-    def q_at(self, rload):
-        """q(R), linear between the loads simulated."""
-        if not self.q_turn:
-            raise ModelError("handover: no load simulated")
-        loads = sorted(self.q_turn)
-        return float(np.interp(rload, loads, [self.q_turn[r] for r in loads]))
+    def q_at(self, rload, temp):
+        """q(R, T), linear between the loads and temperatures simulated."""
+        if not self.q_turn or not all(self.q_turn.values()):
+            raise ModelError("handover: no switching run")
+        temps = sorted(self.q_turn)
+        def at(t):
+            loads = sorted(self.q_turn[t])
+            return float(np.interp(rload, loads, [self.q_turn[t][r] for r in loads]))
+        return float(np.interp(_num(temp, "temperature"), temps, [at(t) for t in temps]))
 
-    def pulse_mean(self, i_dc, rload, h):
+    def pulse_mean(self, i_dc, rload, h, temp):
         i_turn = _num(i_dc, "i_dc", True) * (1 - self.droop) * self.headroom.factor(h)
-        return i_turn + handover_current(self.q_at(rload))
+        return i_turn + handover_current(self.q_at(rload, temp))
 
 
 def handover_from_run(i_mean, i_dc, d, f_h, t_turn=T_TURN):
@@ -237,7 +240,7 @@ class Model:
     def current(self, code, rload, h, temp, vdd):
         """Pulse mean: I_dc(code, T, V) = N I_in(code) D(T, V), through the output stage."""
         i_dc = self.die.ratio * self.die.i_in[_code(code)] * self.drift.factor(temp, vdd)
-        return self.out.pulse_mean(i_dc, rload, h)
+        return self.out.pulse_mean(i_dc, rload, h, temp)
 
     def at_bench_vcc(self, code, rload, temp, vdd, vcc):
         """Pulse mean where VCC is fixed: h = VCC - I R (solve_headroom)."""

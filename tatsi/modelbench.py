@@ -169,19 +169,26 @@ def chain_tran_deck(p):
     return "\n".join(lines) + "\n"
 
 
+def temps(p):
+    """TEMPS and the corner's own temperature."""
+    return sorted({*TEMPS, p["temp"]})
+
+
 def chain_switching(p):
-    """Pulse mean, ELEC and Ck's step at 20 kOhm (headroom 2 V) and at 100 kOhm (HEADROOMS),
-    at the corner."""
+    """Pulse mean, ELEC and Ck's step at 20 and 100 kOhm (headroom 2 V) at each of TEMPS, and at
+    100 kOhm at the other HEADROOMS at the corner's temperature; the corner's VDD throughout."""
     w0 = T0 + SETTLE
     w1 = w0 + PERIODS * 400e-9
-    runs = [(20e3, p["headroom"])] + [(100e3, h) for h in HEADROOMS]
+    runs = [(r, p["headroom"], t) for t in temps(p) for r in (20e3, 100e3)]
+    runs += [(100e3, h, p["temp"]) for h in HEADROOMS if h != p["headroom"]]
     out = {}
     with Session(chain_tran_deck(p), init=SKY130_INIT, workdir=tester.env("SIGNOFF_DIR")) as s:
-        for r, h in runs:
+        for r, h, temp in runs:
             vcc = max(p["vcc_min"], min(p["vcc_max"], model.TARGET * r + h))
             s.cmd(f"alterparam vccv = {vcc}")
             s.cmd(f"alterparam rl = {r}")
             s.cmd("reset")
+            s.cmd(f"option temp={temp}")     # the drift of the switching charge: 0 to 70 C
             s.run()
             t = s.vector("time")
             i = measure.pulse_mean(t, s.vector("i(vsense)"), w0, w1)
@@ -191,8 +198,8 @@ def chain_switching(p):
             # Ck1 just before its turn ends (ST1 falls at t0 + 201 ns of each period)
             te = w0 + 3e-9 + 198e-9
             dv = float(np.interp(te, t, vck)) - float(np.interp(w0 + 2e-9, t, vck))
-            out[(r, h)] = {"i": i, "elec": elec, "vcc": vcc, "i_in": i_in, "dv": dv}
-            print(f"block: out at {r / 1e3:g} kOhm, VCC {vcc:.3f} V: {i * 1e6:.4f} uA, "
+            out[(r, h, temp)] = {"i": i, "elec": elec, "vcc": vcc, "i_in": i_in, "dv": dv}
+            print(f"block: out at {r / 1e3:g} kOhm, {temp:g} C, VCC {vcc:.3f} V: {i * 1e6:.4f} uA, "
                   f"ELEC {elec:.4f} V, I_in {i_in * 1e6:.4f} uA, Ck step {dv:.4f} V",
                   file=sys.stderr)
     return out
@@ -283,18 +290,22 @@ def main():
     ad = adaptor(p)
 
     # output stage from the switching runs
-    hs = [(sw[(100e3, h)]["vcc"] - sw[(100e3, h)]["elec"], sw[(100e3, h)]["i"]) for h in HEADROOMS]
-    hs.sort()
-    ref = sw[(100e3, p["headroom"])]
+    tc = p["temp"]
+    hs = sorted((sw[(100e3, h, tc)]["vcc"] - sw[(100e3, h, tc)]["elec"], sw[(100e3, h, tc)]["i"])
+                for h in HEADROOMS)
+    ref = sw[(100e3, p["headroom"], tc)]
     h_ref = ref["vcc"] - ref["elec"]
     hr = model.Headroom([h for h, _ in hs], [i for _, i in hs], h_ref)
-    i_dc = ratio * i_in[16] * drift.factor(p["temp"], p["vdd"])
+    i_dc = ratio * i_in[16] * drift.factor(tc, p["vdd"])
     c_k = model.cap_from_step(i_dc, model.T_TURN, abs(ref["dv"]))
     d = model.droop(model.T_TURN, c_k, hr.r_o)
     q = {}
-    for r in (20e3, 100e3):
-        run = sw[(r, p["headroom"])]
-        q[r] = model.handover_from_run(run["i"], i_dc, d, hr.factor(run["vcc"] - run["elec"]))
+    for t in temps(p):
+        q[t] = {}
+        for r in (20e3, 100e3):
+            run = sw[(r, p["headroom"], t)]
+            q[t][r] = model.handover_from_run(run["i"], ratio * i_in[16] * drift.factor(t, p["vdd"]),
+                                              d, hr.factor(run["vcc"] - run["elec"]))
     out = model.Output(d, q, hr)
     nominal = model.Model(model.Die(i_in, ratio), drift, out)
 
@@ -338,7 +349,9 @@ def main():
             ("step_min_pct", min(model.steps_pct(dict(enumerate(i_in))))),
             ("drift_tc_ppm", drift.a1 * 1e6), ("drift_vdd_pct_per_v", drift.b * 100),
             ("r_o_mohm", hr.r_o / 1e6), ("droop_pct", d * 100),
-            ("handover_20k_fc", q[20e3] * 1e15), ("handover_100k_fc", q[100e3] * 1e15),
+            ("handover_20k_fc", q[tc][20e3] * 1e15), ("handover_100k_fc", q[tc][100e3] * 1e15),
+            ("handover_span_fc", (max(max(x.values()) for x in q.values())
+                                  - min(min(x.values()) for x in q.values())) * 1e15),
             ("c_k_pf", c_k * 1e12), ("r_on_ground_ohm", r_on),
             ("divider_ratio", ad["ratio"]), ("c_vfb_pf", ad["c_vfb"] * 1e12),
             ("divider_ktc_uv", ktc_div * 1e6),

@@ -16,7 +16,7 @@ def linear_die(unit=0.03e-6, ratio=10.0):
 
 def flat_out(q=0.0):
     hr = model.Headroom([1.0, 2.0], [29e-6, 30e-6], 2.0)
-    return model.Output(0.0, {20e3: q, 100e3: q}, hr)
+    return model.Output(0.0, {27.0: {20e3: q, 100e3: q}}, hr)
 
 
 # trim steps
@@ -114,10 +114,20 @@ def test_handover_sign_and_size():
 
 def test_pulse_mean_adds_handover_to_the_drooped_source():
     hr = model.Headroom([1.0, 2.0], [29e-6, 30e-6], 2.0)
-    out = model.Output(0.01, {20e3: 2e-15, 100e3: 4e-15}, hr)
-    assert out.pulse_mean(30e-6, 20e3, 2.0) == pytest.approx(29.7e-6 + 10e-9)
-    assert out.q_at(60e3) == pytest.approx(3e-15)
-    assert out.pulse_mean(30e-6, 100e3, 1.0) == pytest.approx(30e-6 * 0.99 * 29 / 30 + 20e-9)
+    out = model.Output(0.01, {0.0: {20e3: 0.0, 100e3: 0.0},
+                              70.0: {20e3: 2e-15, 100e3: 4e-15}}, hr)
+    assert out.pulse_mean(30e-6, 20e3, 2.0, 70.0) == pytest.approx(29.7e-6 + 10e-9)
+    assert out.q_at(60e3, 70.0) == pytest.approx(3e-15)
+    assert out.q_at(60e3, 35.0) == pytest.approx(1.5e-15)
+    assert out.pulse_mean(30e-6, 100e3, 1.0, 70.0) == pytest.approx(30e-6 * 0.99 * 29 / 30 + 20e-9)
+
+
+def test_handover_fails_without_a_switching_run():
+    hr = model.Headroom([1.0, 2.0], [29e-6, 30e-6], 2.0)
+    with pytest.raises(ModelError):
+        model.Output(0.0, {}, hr).q_at(20e3, 27.0)
+    with pytest.raises(ModelError):
+        model.Output(0.0, {27.0: {}}, hr).q_at(20e3, 27.0)
 
 
 def test_die_fails_on_a_short_or_garbled_curve():
@@ -131,11 +141,11 @@ def test_trim_finds_the_code_nearest_30_ua():
     # 4 % low at code 16: 0.288 uA a unit, 10 x 104 units = 29.95 uA at code 20
     hr = model.Headroom([1.0, 2.0], [30e-6, 30e-6 + 1e-18], 2.0)      # no headroom effect
     m = model.Model(linear_die(unit=0.0288e-6), model.Drift(0, 0, 0),
-                    model.Output(0.0, {20e3: 0.0}, hr))
+                    model.Output(0.0, {27.0: {20e3: 0.0}}, hr))
     assert m.trim(lambda r: 3.5) == 20
     # 4 % high: 10 x 96 units at 0.3125 uA = 30.0 uA at code 12
     m = model.Model(linear_die(unit=0.03125e-6), model.Drift(0, 0, 0),
-                    model.Output(0.0, {20e3: 0.0}, hr))
+                    model.Output(0.0, {27.0: {20e3: 0.0}}, hr))
     assert m.trim(lambda r: 3.5) == 12
 
 
