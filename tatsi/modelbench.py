@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from tatsi import measure, model, tester
-from tatsi.ngspice import SKY130_INIT, Session
+from tatsi.ngspice import SKY130_INIT, NgspiceError, Session
 
 TEMPS = (0.0, 27.0, 70.0)
 VDDS = (1.62, 1.8, 1.98)

@@ -275,3 +275,39 @@ def test_number_reads_a_printed_value():
 def test_number_fails_where_ngspice_printed_none(lines):
     with pytest.raises(ModelError):
         modelbench.number(lines, "cim")
+
+
+class FakeSession:
+    """Stands in for tatsi.ngspice.Session: fixed branch currents, commands recorded."""
+
+    def __init__(self, vectors):
+        self.vectors, self.sent = vectors, []
+
+    def cmd(self, c):
+        self.sent.append(c)
+        return []
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise modelbench.NgspiceError(f"no such vector: {name}")
+        return np.array([self.vectors[name]])
+
+
+def test_chain_op_takes_i_in_and_the_sources_mean():
+    s = FakeSession({"vmi0#branch": 3e-6, "vmb0#branch": 2e-6, "vmc0#branch": 65e-6})
+    i_in, i_dc = modelbench.chain_op(s, 1, 16, 1.8, 27.0)
+    assert i_in[0] == pytest.approx(3e-6) and i_dc[0] == pytest.approx(30e-6)
+    assert "alter vt4 dc=1.8" in s.sent and "alter vt0 dc=0.0" in s.sent and "option temp=27.0" in s.sent
+    s.sent.clear()
+    modelbench.chain_op(s, 1, 5, 1.8, 70.0)                # bits 0 and 2
+    assert [c for c in s.sent if c.startswith("alter vt")] == [
+        "alter vt4 dc=0.0", "alter vt3 dc=0.0", "alter vt2 dc=1.8", "alter vt1 dc=0.0",
+        "alter vt0 dc=1.8"]
+
+
+def test_chain_op_fails_on_a_source_that_is_off_or_a_missing_vector():
+    with pytest.raises(ModelError):
+        modelbench.chain_op(FakeSession({"vmi0#branch": -3e-6, "vmb0#branch": 2e-6,
+                                         "vmc0#branch": 65e-6}), 1, 16, 1.8, 27.0)
+    with pytest.raises(modelbench.NgspiceError):
+        modelbench.chain_op(FakeSession({"vmi0#branch": 3e-6}), 1, 16, 1.8, 27.0)
