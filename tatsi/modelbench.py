@@ -79,7 +79,7 @@ def chain_ops_deck(copies, mismatch, vdd, vcc):
 
 def chain_op(s, copies, code, vdd, temp):
     """One operating point: I_in and I_dc (mean of the two sources) of each copy."""
-    s.cmd(f"option temp={temp}")
+    s.cmd(f"option temp={temp}")        # the trim's 27 C and the drift's 0 to 70 C, not the corner's
     s.cmd(f"alter vdd dc={vdd}")
     s.cmd(f"alter vidl dc={vdd}")
     for n, v in zip("43210", bits(code, vdd)):
@@ -335,6 +335,7 @@ def main():
     conds = [(t, v, r) for t in TEMPS for v in VDDS for r in (20e3, 100e3)]
     i16 = [m.at_bench_vcc(16, MACRO_RLOAD, p["temp"], p["vdd"], vcc_rule(MACRO_RLOAD)) for m in dice]
     untrimmed = model.untrimmed_3sigma_pct(i16)
+    sigma = 100 * float(np.std(i16, ddof=1) / np.mean(i16))
     yield_pct = model.trim_yield(dice, conds, vcc_rule)
 
     # noise at VFB: the divider's kT/C when RST opens, the holds' as they open
@@ -343,7 +344,7 @@ def main():
 
     for name, val in [
             ("agree_pct", agree), ("trimmed_err_pct", worst), ("untrimmed_err_pct", untrimmed),
-            ("trim_yield_pct", yield_pct), ("imean_model_ua", i_model * 1e6),
+            ("trim_yield_pct", yield_pct), ("dice_sigma_pct", sigma), ("imean_model_ua", i_model * 1e6),
             ("imean_macro_ua", i_macro * 1e6), ("trim_code", code),
             ("step_max_pct", max(model.steps_pct(dict(enumerate(i_in))))),
             ("step_min_pct", min(model.steps_pct(dict(enumerate(i_in))))),
