@@ -1,9 +1,5 @@
-"""TATSI's model of errors and noise: the pulse-mean current from the trim code to the electrode,
-its drift, droop and handover, the adaptor's code and noise, the 0.5 s burst and the trim yield.
-
-Every parameter comes from block simulations at the corner (tatsi/modelbench.py); this module
-only holds the equations. Currents in A, voltages in V, times in s, capacitances in F.
-"""
+"""Equations of TATSI's errors and noise; their parameters come from tatsi/modelbench.py's block
+runs. Currents in A, voltages in V, times in s, capacitances in F."""
 
 from __future__ import annotations
 

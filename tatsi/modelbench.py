@@ -18,7 +18,8 @@ from tatsi.ngspice import SKY130_INIT, NgspiceError, Session
 
 TEMPS = (0.0, 27.0, 70.0)
 VDDS = (1.62, 1.8, 1.98)
-DICE = 24                            # copies of iref + out with their own mismatch draws
+DICE = 24                            # copies of iref + out, each with its own draw of the kit's
+                                     # mismatch (MC_MM_SWITCH=1, the header's seed)
 MACRO_RLOAD = 50e3                   # the trim's load, between the block runs' 20 and 100 kOhm
 T0 = 0.4e-6                          # first turn of the block transients
 SETTLE = 2.0e-6                      # ELEC's RC (100 kOhm, a few pF) settles first
@@ -338,7 +339,9 @@ def main():
     sigma = 100 * float(np.std(i16, ddof=1) / np.mean(i16))
     yield_pct = model.trim_yield(dice, conds, vcc_rule)
 
-    # noise at VFB: the divider's kT/C when RST opens, the holds' as they open
+    # comparator noise, an estimate (ngspice has no periodic noise): the divider's kT/C when RST
+    # opens and the differential noise that .noise gives on the two hold capacitors as they
+    # track; the StrongARM's own noise while it decides is not in it (notes/model-first-cut.md)
     ktc_div = model.ktc(ad["c_vfb"], p["temp"])
     comp = model.root_sum(ktc_div, ad["n_hold"])
 
