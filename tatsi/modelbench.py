@@ -209,6 +209,8 @@ def chain_switching(p):
 # adaptor front end: ratio, taps, noise
 
 def adaptor_deck(p):
+    # no g5v0d10v5 device in this deck: the kit's fully-on one makes negative noise, and the ELEC
+    # ground switch is open while the divider and the holds sample
     vdd = p["vdd"]
     lines = head("model: divider, ladder, comparators") + [
         f"vdd vdd 0 {vdd}", "vrefl vrefl 0 1.0",
@@ -257,6 +259,8 @@ def adaptor(p):
         if not lad:
             raise model.ModelError("the ladder's resistors are not in the noise summary")
         r["n_ladder"] = model.root_sum(*[float(s.vector(n)[0]) for n in lad])
+        if not r["n_ladder"] > 0:
+            raise model.ModelError("the ladder's res_high_po resistors make no noise in .noise")
         s.run()
         t = s.vector("time")
         ratios = []
