@@ -5,7 +5,8 @@
 Fills doc/datasheet.md between its "generated" markers: the table of every row (limit, typical,
 each corner, 3 sigma over mismatch samples, and the value on the schematic, the extracted layout
 or the model), and doc/adaptor_codes.png, the adaptor's code against load at each corner and
-sample, read from the adaptor bench's logs in that run. RUN_NAME names the run in the text.
+sample, read from the adaptor bench's logs in that run, and doc/burst_model.png, the model's 0.5 s
+burst with 1 uF in series (the model bench's burst.csv at tt). RUN_NAME names the run in the text.
 Raises SystemExit on a missing or unreadable file.
 """
 import os
@@ -104,6 +105,45 @@ def plot_codes(points, path, run_name):
     fig.savefig(path)
 
 
+def read_burst(run_dir, corner="tt"):
+    """{rload: [(pulse, vcs_v, current_ua, code, compliant)]} from the model bench's burst.csv."""
+    import csv
+    path = os.path.join(run_dir, "spec", "model", corner, "burst.csv")
+    if not os.path.isfile(path):
+        raise SystemExit(f"datasheet: no {path}")
+    out = {}
+    with open(path, newline="") as f:
+        for r in csv.DictReader(f):
+            try:
+                out.setdefault(float(r["rload"]), []).append(
+                    (int(r["pulse"]), float(r["vcs_v"]), float(r["current_ua"]), int(r["code"]),
+                     int(r["compliant"])))
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"datasheet: {path}: unreadable line {r}") from None
+    if not out:
+        raise SystemExit(f"datasheet: {path} is empty")
+    return out
+
+
+def plot_burst(burst, path, run_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=90, sharex=True)
+    for r, pts in sorted(burst.items()):
+        n = [p[0] for p in pts]
+        ax[0].plot(n, [p[1] for p in pts], lw=0.9, label=f"{r / 1e3:g} kOhm + 1 uF")
+        ax[1].plot(n, [p[2] for p in pts], lw=0.9)
+    ax[0].set_ylabel("series C at pulse start [V]")
+    ax[0].legend(fontsize=7)
+    ax[1].axhline(28.5, color="k", lw=0.5)
+    ax[1].set_ylabel("pulse mean [uA]")
+    ax[1].set_xlabel("pulse of the 0.5 s burst (800 Hz)")
+    ax[0].set_title(f"burst, model (tatsi/model.py), tt, 27 C, 1.8 V; {run_name}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def fill(text, block):
     if BEGIN not in text or END not in text:
         raise SystemExit("datasheet: doc/datasheet.md has no generated markers")
@@ -126,6 +166,7 @@ def main(argv):
     with open(DOC, "w") as f:
         f.write(fill(text, "\n".join(lines)))
     plot_codes(adaptor_codes(tatsi_dir), os.path.join(ROOT, "doc", "adaptor_codes.png"), run_name)
+    plot_burst(read_burst(tatsi_dir), os.path.join(ROOT, "doc", "burst_model.png"), run_name)
     return 0
 
 

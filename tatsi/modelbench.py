@@ -8,6 +8,7 @@ simulation or missing result ends the bench with a non-zero status.
 
 from __future__ import annotations
 
+import os
 import re
 import sys
 
@@ -337,6 +338,14 @@ def main():
     short = [x.n for x in lim if not x.compliant]
     s20 = model.burst(lambda h: nominal.current(code, 20e3, h, 27.0, 1.8), 20e3, C_SERIES, r_on,
                       ad["ratio"], ad["taps"], compliant=hr.compliant)
+
+    # the bursts at 27 C, 1.8 V with 1 uF in series, pulse by pulse, for the datasheet's plot
+    with open(os.path.join(tester.env("SIGNOFF_DIR"), "burst.csv"), "w") as f:
+        f.write("rload,pulse,vcs_v,current_ua,code,vsel,compliant\n")
+        for r, pulses in ((20e3, s20), (100e3, lim)):
+            for x in pulses:
+                f.write(f"{r:g},{x.n},{x.vcs:.6g},{x.current * 1e6:.6g},{x.code},{x.vsel:g},"
+                        f"{int(x.compliant)}\n")
 
     # dice: untrimmed spread and trim yield
     dice = [model.Model(d_, drift, out) for d_ in chain_dice(p)]

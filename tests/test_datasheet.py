@@ -33,3 +33,18 @@ def test_adaptor_codes_read_and_missing(tmp_path):
     (d / "command.log").write_text("garbled\n")
     with pytest.raises(SystemExit):
         datasheet.adaptor_codes(str(tmp_path))
+
+
+def test_read_burst_and_garbled(tmp_path):
+    d = tmp_path / "spec" / "model" / "tt"
+    d.mkdir(parents=True)
+    (d / "burst.csv").write_text("rload,pulse,vcs_v,current_ua,code,vsel,compliant\n"
+                                 "20000,0,0,30.1,0,7,1\n100000,1,0.5,29.0,7,7,0\n")
+    b = datasheet.read_burst(str(tmp_path))
+    assert b[20e3] == [(0, 0.0, 30.1, 0, 1)]
+    assert b[100e3] == [(1, 0.5, 29.0, 7, 0)]
+    (d / "burst.csv").write_text("rload,pulse,vcs_v,current_ua,code,vsel,compliant\n20000,x,0,1,0,7,1\n")
+    with pytest.raises(SystemExit):
+        datasheet.read_burst(str(tmp_path))
+    with pytest.raises(SystemExit):
+        datasheet.read_burst(str(tmp_path / "none"))

@@ -103,7 +103,22 @@ extracted, the rest schematic):
 
 ![drive at typical](drive_typical.png)
 
-PLOTS
+The adaptor's code against load at each corner and mismatch sample, after the production trim
+(adaptor bench of the CI run named above the table; schematic, tatsi_out extracted):
+
+![adaptor codes](adaptor_codes.png)
+
+The production trim on 50 mismatch samples (`make trim`, tt, 27 C, 1.8 V, 50 kOhm; schematic,
+tatsi_out extracted; each sample's code and current in [trim_production.csv](trim_production.csv)):
+
+![trim histogram](trim_histogram.png)
+
+The 0.5 s burst (400 pulses) into 20 and 100 kOhm with 1 uF in series, from the model with its
+parameters from the block runs of the model bench at tt (CI run named above the table): the
+series capacitor's voltage at each pulse's start and the pulse-mean current. At 100 kOhm the
+build-up takes the source out of compliance within the burst (Known limits).
+
+![burst from the model](burst_model.png)
 
 The drawn output stage (`make layout`):
 
