@@ -5,7 +5,8 @@
 Reads each run's spec/values.csv (row, where, value, unit, netlist) and report.json (each row's
 status), and the rows' limits from the configurations in signoff/; prints one Markdown line a
 row: the limit, the least and greatest value at each corner, what the value was simulated on,
-and the status signoff gave. Raises SystemExit on a missing or unreadable file.
+the model's figure where it gives one (the pulse mean at code 16 into 20 and 100 kOhm, from the
+model bench's logs in the first run), and the status signoff gave. Raises SystemExit on a missing or unreadable file.
 """
 import csv
 import json
@@ -78,20 +79,56 @@ def rows(run_dir):
     return [(n, vals[n], sorted(nets[n]), status.get(n, "?")) for n in order]
 
 
+# rows whose figure the model also gives: the pulse mean at code 16 into 20 and 100 kOhm
+MODEL_ROWS = ("function_typical", "function_corners", "imean_typical_code")
+_MODEL_FIG = ("imean_model_20k_ua", "imean_model_100k_ua")
+
+
+def model_values(run_dir):
+    """{corner: [model's pulse mean at 20 and 100 kOhm]} from the model bench's logs in the run;
+    {} where the run has no model bench. Raises SystemExit on a log without those figures."""
+    base = os.path.join(run_dir, "spec", "model")
+    out = {}
+    if not os.path.isdir(base):
+        return out
+    for c in CORNERS:
+        log = os.path.join(base, c, "command.log")
+        if not os.path.isfile(log):
+            continue
+        with open(log) as f:
+            text = f.read()
+        vals = []
+        for name in _MODEL_FIG:
+            hit = [ln for ln in text.splitlines() if ln.startswith(name + " = ")]
+            if not hit:
+                raise SystemExit(f"results: {log}: no {name}")
+            vals.append(float(hit[-1].split("=")[1]))
+        out[c] = vals
+    return out
+
+
+def model_cell(name, mvals):
+    if name not in MODEL_ROWS or not mvals:
+        return "-"
+    return "; ".join(f"{span(mvals[c])}" if c in mvals else "-" for c in CORNERS)
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     lim = limits()
-    print("| row | limit | tt | ss_cold | ff_hot | on | status |")
-    print("|---|---|---|---|---|---|---|")
+    mvals = model_values(argv[1])
+    print("| row | limit | tt | ss_cold | ff_hot | on | model (tt; ss_cold; ff_hot) | status |")
+    print("|---|---|---|---|---|---|---|---|")
     for run_dir in argv[1:]:
         for name, by_corner, nets, st in rows(run_dir):
             lo, hi, unit, stretch = lim.get(name, (None, None, "", False))
             cells = [span(by_corner[c]) if c in by_corner else "-" for c in CORNERS]
             st = f"{st} (stretch)" if stretch else st
+            on = "model" if name.startswith("model_") else ", ".join(nets)
             print(f"| {name} | {limit_text(lo, hi, unit)} | " + " | ".join(cells)
-                  + f" | {', '.join(nets)} | {st} |")
+                  + f" | {on} | {model_cell(name, mvals)} | {st} |")
     return 0
 
 

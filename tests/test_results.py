@@ -37,3 +37,18 @@ def test_a_garbled_value_or_a_missing_file_fails(tmp_path):
     d = _run(tmp_path, "half_period,tt,abc,%,layout\n")
     with pytest.raises(SystemExit):
         results.rows(d)
+
+
+def test_model_values_read_and_missing_figure(tmp_path):
+    d = tmp_path / "spec" / "model" / "tt"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("agree_pct = 0.2\nimean_model_20k_ua = 30.8\n"
+                                   "imean_model_100k_ua = 31.0\n")
+    m = results.model_values(str(tmp_path))
+    assert m == {"tt": [30.8, 31.0]}
+    assert results.model_cell("function_corners", m) == "30.8..31; -; -"
+    assert results.model_cell("half_period", m) == "-"
+    (d / "command.log").write_text("imean_model_20k_ua = 30.8\n")
+    with pytest.raises(SystemExit):
+        results.model_values(str(tmp_path))
+    assert results.model_values(str(tmp_path / "none")) == {}
