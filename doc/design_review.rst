@@ -30,7 +30,7 @@ on their schematics.
        grounded
      - rows ``open_vfb_high``, ``open_vfb_low``, ``open_code``, ``series_idle``, ``series_code``;
        the model's 0.5 s burst (model bench, burst.csv; doc/burst_model.png)
-     - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner; burst in the model (`signoff sim signoff/tatsi.toml model --corner tt`): with 1 uF in series the capacitor builds to 0.40 V at 20 kOhm (current in compliance throughout) and 1.66 V at 100 kOhm, where the source leaves compliance from pulse 105 (tt; 103 and 107 at ss_cold and ff_hot), the known limit of a monophasic driver
+     - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner; burst in the model (`signoff sim signoff/tatsi.toml model --corner tt`): with 1 uF in series the capacitor builds to 0.40 V at 20 kOhm (current in compliance throughout) and 1.66 V at 100 kOhm, where the source leaves compliance after about 105 pulses (tt; about 103 and 107 at ss_cold and ff_hot), the known limit of a monophasic driver
    * - R3
      - the VCC select has no pulse timing; the loop is never simulated
      - EOP from tatsi_phase, only after a pulse whose strobe fired; one decision a pulse;
