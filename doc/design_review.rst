@@ -30,7 +30,7 @@ on their schematics.
        grounded
      - rows ``open_vfb_high``, ``open_vfb_low``, ``open_code``, ``series_idle``, ``series_code``;
        the model's 0.5 s burst (model bench, burst.csv; doc/burst_model.png)
-     - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner; burst in the model (`signoff sim signoff/tatsi.toml model --corner tt`): with 1 uF in series the capacitor builds to 0.40 V at 20 kOhm (current in compliance throughout) and 1.66 V at 100 kOhm, where the source leaves compliance after about 105 pulses (tt; about 103 and 107 at ss_cold and ff_hot), the known limit of a monophasic driver
+     - open electrode: code 7 and VFB at most 1.695 V at every corner; VFB dips to -37.5..-48.9 mV for under a nanosecond as SO1 first closes (open_vfb_low missed, pending; notes/open-vfb-below-vss.md); series, preset to a burst's build-up: ELEC 9.0-11.2 mV before the next pulse, code right at every corner; burst in the model (model bench, CI of 3138372): with 1 uF in series the capacitor builds to 0.40 V at 20 kOhm (current in compliance throughout) and 1.66 V at 100 kOhm, where the source leaves compliance after about 105 pulses (tt; about 103 and 107 at ss_cold and ff_hot), the known limit of a monophasic driver
    * - R3
      - the VCC select has no pulse timing; the loop is never simulated
      - EOP from tatsi_phase, only after a pulse whose strobe fired; one decision a pulse;
@@ -40,7 +40,7 @@ on their schematics.
      - phase rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; ``logic_bench``,
        ``logic_reset``; loop rows ``loop_vsel``, ``loop_code``, ``loop_current`` (tt);
        ``make loop-walk``
-     - EOP: one after a pulse with its strobe, none after a short pulse, at every corner; logic bench 0 failures, 0 unknown outputs; loop at tt (`signoff sim signoff/tatsi.toml loop --corner tt`, on the commit that merged tatsi_vccsel): 8 pulses, codes and VSEL as the rule (7, 7, 7, 7, 6, 6, 7, 7), 30.81-30.97 uA every pulse
+     - CI of 3138372: EOP one after a pulse with its strobe, none after a short pulse, at every corner; logic_bench 0 failures, logic_reset 0 unknown outputs (RTL), 0 and 0 on the routed gates; loop at tt: 8 pulses, codes and VSEL as the rule (VSEL 7, 7, 7, 6, 6, 7, 7 after pulses 2-8), 30.81-30.97 uA every pulse; ``make loop-walk`` (notes/loop-walk.md): VSEL from 7 to 0 one step every fourth pulse at 20 kOhm, 0 wrong VSEL
    * - R4
      - power-up in either order makes a DC path around Ck
      - bias needs VDD; SO and SD from one shifter's pair; shifters wake with OUT low; RST_N low
@@ -149,7 +149,7 @@ on their schematics.
      - ``logic_bench`` (directed: the jump to 7 from VSEL 0, 1 and 3; 6000 random pulses against
        the bench's own model of the rule); the planted fault ``vccsel_jump_compare`` (> for >=);
        ``loop_current``; ``make loop-walk`` (VSEL 0 at 20 kOhm, then 100 kOhm)
-     - logic bench 0 failures over 6120 pulses; the fault reads 156 failures; loop: VSEL back to 7 in the pulse after the step to 100 kOhm, 30.81 uA in that pulse at VCC 4.7 V
+     - CI of 3138372: logic_bench 0 failures (6120 pulses), the fault caught by logic_bench; loop_current 0 misses: VSEL back to 7 in the pulse after the step to 100 kOhm, 30.81 uA in that pulse at VCC 4.7 V; ``make loop-walk``: at VSEL 0 (2.9 V) the step to 100 kOhm read code 6 (ELEC clipped at 2.44 V, 24.4 uA), VSEL went to 7 at once and the next pulse gave 30.90 uA: one pulse lost, as the datasheet says
    * - F11
      - EOP after a pulse with no strobe; EOP's capture races the synthesised clock tree
      - EOP = Fs NOT U2: only after a pulse whose strobe fired; tatsi_vccsel takes EOP at the
@@ -158,4 +158,4 @@ on their schematics.
        ``clk_eop_fall_ns_fine``, three corners)
      - rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; ``flow_hold``,
        ``flow_setup`` (stock OpenROAD flow, slow and fast corners, 5 % derate)
-     - EOP as in R3; flow (`signoff sim signoff/tatsi.toml flow`): setup 56.58 ns, hold 0.134 ns (register to register), input EOP hold 99.66 ns, 0 violations
+     - CI of 3138372: EOP as in R3; flow_setup 56.58 ns, flow_hold 0.134 ns (register to register on the falling edge), flow_violations 0; input EOP's hold 99.66 ns by OpenSTA on the routed block (notes/vccsel-first-cut.md)

@@ -127,6 +127,7 @@ def main(argv):
             cells = [span(by_corner[c]) if c in by_corner else "-" for c in CORNERS]
             st = f"{st} (stretch)" if stretch else st
             on = "model" if name.startswith("model_") else ", ".join(nets)
+            on = "RTL, gates" if on == "configured" else on      # the logic and its flow
             print(f"| {name} | {limit_text(lo, hi, unit)} | " + " | ".join(cells)
                   + f" | {on} | {model_cell(name, mvals)} | {st} |")
     return 0

@@ -20,7 +20,7 @@ supply VCC 2.5 to 5.0 V, 0 to 70 C.
              |             |--EOP   |                   |                    +--ELEC--> electrode R [+C]
                                     v                   v                              |
                      [tatsi_cdiv: Ctop]-VFB-> [7x tatsi_sacomp: holds, StrongARM] <- [tatsi_ladder] <- VREFL
-                                        --> T[7:1] (VCC select logic: not built yet)
+                                        --> T[7:1] --> [tatsi_vccsel.sv] --> VSEL[2:0] (host: VCC)
 ```
 
 SMP opens each comparator's two hold switches at a mid-phase clock edge, where nothing in
@@ -30,93 +30,117 @@ lands on two equal hold capacitors and not on VFB, the taps or ELEC.
 ## Results
 
 **The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
-HOME) was of commit 99aa060: 40 min 23 s wall and 308.7 CPU minutes (user 18,442 s + sys 78 s) on
-8 cores; pytest 126 passed; `signoff run signoff/outstage.toml` ended **SIGNOFF PASS**;
-`signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (48 of 59 spec items passed; each of the others is on
-signoff/pending). It ran with chgtol 1e-16 for every simulation, a 10 ns maximum step in the
-whole-macro decks and the production trim in three measurements. The commits after it change the
-plot below and documents only.
+HOME, under `/usr/bin/time`) was of commit 3138372: 68 min 23 s wall and 443.1 CPU minutes (user
+26,443 s + sys 144 s) on 8 cores; pytest 231 passed; `signoff run signoff/outstage.toml` ended
+**SIGNOFF PASS**; `signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (60 of 64 spec items
+passed, every other on signoff/pending; the three planted faults caught). The commits after it
+change documents and the two document generators only (this table's model column, the datasheet).
 
 The table below was written by `python3 -m tatsi.results build/signoff/tatsi
 build/signoff/outstage` from that CI run's own files. "layout" means tatsi_out extracted from its
 drawn layout alone (signoff/outstage.toml); "schematic" is signoff's word for the whole-macro
 rows, in which tatsi_out is its extracted layout (parasitics "c") and every other block is its
-xschem schematic. Values are the least and greatest over the row's loads and samples.
+xschem schematic; "model" rows come from tatsi/model.py with its parameters from the model bench's
+block runs at the corner; "RTL, gates" is tatsi_vccsel in Icarus (RTL, and the routed netlist of
+kit cells) and in the stock OpenROAD flow. The model column gives the model's pulse mean at code
+16 into 20 and 100 kOhm at each corner, beside the transistors' code-16 rows. Values are the least
+and greatest over the row's loads and samples.
 
-| row | limit | tt | ss_cold | ff_hot | on | status |
-|---|---|---|---|---|---|---|
-| function_typical | 28.5..31.5 uA | 30.87..30.89 | - | - | schematic | pass |
-| function_corners | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | pass |
-| imean_typical_code | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | pass |
-| imean_trimmed | 28.5..31.5 uA | 29.87..30.08 | - | - | schematic | pass |
-| half_period | <= 10 % | 0.4239..0.7108 | 0.4986..0.6469 | 0.5048..0.6527 | schematic | pass |
-| headroom | <= 5 % | - | 0.04605..0.2246 | - | schematic | pass |
-| settling | <= 10 % | 0.2376..0.496 | 0.07662..0.336 | 0.4154..0.8463 | schematic | pass |
-| adaptor | 0 | 0 | 0 | 0 | schematic | pass |
-| offstate_leakage | <= 50 nA | - | - | 0.0001843..0.0009055 | schematic | pass |
-| overhead_power | <= 220 uW | 127.1 | - | - | schematic | pass |
-| untrimmed_3sigma | 27..33 uA | 28.88..32.65 | - | - | schematic | ? (stretch) |
-| bias_excursion | <= 10 mV | 7.904..9.042 | 7.793..8.751 | 8.328..9.663 | schematic | pass |
-| cap_residual | <= 10 mV | 5.324..7.54 | 6.286..8.556 | 4.85..6.786 | schematic | pass |
-| imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.81 | 31.12 | schematic | pass |
-| open_vfb_high | <= 1.98 V | 1.697..1.697 | 1.692..1.692 | 1.7..1.7 | schematic | pass |
-| open_vfb_low | >= 0 V | -0.04326..-0.04326 | -0.05027..-0.05027 | -0.03718..-0.03718 | schematic | fail |
-| open_code | 7 | 7 | 7 | 7 | schematic | pass |
-| series_idle | <= 0.05 V | 0.009512 | 0.01122 | 0.00901 | schematic | pass |
-| series_code | 0 | 0 | 0 | 0 | schematic | pass |
-| iref_overshoot | <= 10 % | 0 | 0 | 0.03193 | schematic | pass |
-| imean_trimmed_vcc5 | 28.5..31.5 uA | 29.92..30.12 | - | - | schematic | pass |
-| trimmed_error | <= 2.1 % | 0.2138..0.4451 | - | - | schematic | pass |
-| adaptor_margin | >= 22.8 mV | 39.62..43.26 | 30.92..41.67 | 36.61..43.26 | schematic | pass |
-| trimmed_corners | <= 5 % | 0.2028..0.6181 | 0.2248..1.012 | 0.2361..0.8483 | schematic | pass |
-| divider_ratio | <= 0.5 % | 0.1355..0.1525 | 2.118..2.313 | 0.1926..0.2146 | schematic | fail |
-| phase_strobe_count | 1 | 1 | 1 | 1 | schematic | pass |
-| phase_strobe_time | 4.05..4.15 us | 4.101 | 4.102 | 4.103 | schematic | pass |
-| phase_smp_to_strobe | 2..10 ns | 4.837 | 4.488 | 6.245 | schematic | pass |
-| phase_strobe_quiet | >= 20 ns | 86.15 | 86.63 | 81.59 | schematic | pass |
-| phase_ds_lead_min | >= 2 ns | 2.982 | 2.876 | 3.764 | schematic | pass |
-| phase_ds_lead_max | <= 5 ns | 3.44 | 3.356 | 4.209 | schematic | pass |
-| phase_ds_lag_min | >= 5 ns | 10.35 | 9.325 | 13.3 | schematic | pass |
-| phase_ds_lag_max | <= 20 ns | 10.52 | 9.45 | 13.46 | schematic | pass |
-| phase_eop_after_strobe | 1 | 1 | 1 | 1 | schematic | pass |
-| phase_eop_short_pulse | 0 | 0 | 0 | 0 | schematic | pass |
-| phase_reset | 0 | 0 | 0 | 0 | schematic | pass |
-| phase_edge | <= 1 ns | 0.5038 | 0.7966 | 0.5216 | schematic | pass |
-| phase_vdd_power | <= 15 uW | 5.022 | 3.406 | 11.22 | schematic | pass |
-| comp_offset_0p9 | -12..12 mV | - | - | - | schematic | pass |
-| comp_offset_0p6 | -12..12 mV | - | - | - | schematic | pass |
-| comp_offset_0p3 | -12..12 mV | - | - | - | schematic | fail |
-| comp_decide | <= 20 ns | 6.704 | 19.89 | 5.004 | schematic | pass |
-| comp_kickback | <= 2 mV | 0.8736 | 0.7502 | 0.9092 | schematic | pass |
-| comp_elec_strobe | <= 10 mV | 4.278 | 3.661 | 4.499 | schematic | pass |
-| comp_gates_on_vfb | <= 85 fF | 29.49 | 31.4 | 27.56 | schematic | pass |
-| comp_static_current | <= 5 nA | 0.265 | 0.2769 | 0.3477 | schematic | pass |
-| divider_ratio_block | -0.5..0.5 % | 0.07574 | -0.3466 | 0.2368 | schematic | pass |
-| divider_vfb_5v | <= 1.67 V | 1.662 | 1.655 | 1.667 | schematic | pass |
-| divider_rst_leakage | <= 100 pA | - | - | 3.494 | schematic | pass |
-| ladder_tap_error | <= 0.3 % | 0.0001333 | 7.5e-05 | 0.0001667 | schematic | pass |
-| ladder_current | <= 5 uA | 4.088 | 4.895 | 3.48 | schematic | pass |
-| divider_codes | 0 | 0 | 0 | 0 | schematic | pass |
-| function_block | 28.5..31.5 uA | 30.85..30.93 | 30.79..30.87 | 30.95..31.03 | layout | pass |
+| row | limit | tt | ss_cold | ff_hot | on | model (tt; ss_cold; ff_hot) | status |
+|---|---|---|---|---|---|---|---|
+| function_typical | 28.5..31.5 uA | 30.87..30.89 | - | - | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| function_corners | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| imean_typical_code | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| imean_trimmed | 28.5..31.5 uA | 29.87..30.08 | - | - | schematic | - | pass |
+| half_period | <= 10 % | 0.4239..0.7108 | 0.4986..0.6469 | 0.5048..0.6527 | schematic | - | pass |
+| headroom | <= 5 % | - | 0.04605..0.2246 | - | schematic | - | pass |
+| settling | <= 10 % | 0.2376..0.496 | 0.07662..0.336 | 0.4154..0.8463 | schematic | - | pass |
+| adaptor | 0 | 0 | 0 | 0 | schematic | - | pass |
+| offstate_leakage | <= 50 nA | - | - | 0.0001843..0.0009055 | schematic | - | pass |
+| overhead_power | <= 220 uW | 127.1 | - | - | schematic | - | pass |
+| untrimmed_3sigma | 27..33 uA | 28.88..32.65 | - | - | schematic | - | ? (stretch) |
+| model_agreement | <= 2 % | 0.209 | 0.1109 | 0.3476 | model | - | pass |
+| model_trimmed_error | <= 5 % | 2.208 | 1.803 | 3.104 | model | - | pass |
+| model_untrimmed_error | reported | 6.143 | 5.843 | 6.626 | model | - | ? (stretch) |
+| model_trim_yield | reported | 100 | 100 | 100 | model | - | ? (stretch) |
+| logic_bench | 0 | 0 | - | - | RTL, gates | - | pass |
+| logic_reset | 0 | 0 | - | - | RTL, gates | - | pass |
+| flow_setup | >= 0 ns | 56.58 | - | - | RTL, gates | - | pass |
+| flow_hold | >= 0 ns | 0.1337 | - | - | RTL, gates | - | pass |
+| flow_violations | 0 | 0 | - | - | RTL, gates | - | pass |
+| bias_excursion | <= 10 mV | 7.904..9.042 | 7.793..8.751 | 8.328..9.663 | schematic | - | pass |
+| cap_residual | <= 10 mV | 5.324..7.54 | 6.286..8.556 | 4.85..6.786 | schematic | - | pass |
+| imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.81 | 31.12 | schematic | - | pass |
+| open_vfb_high | <= 1.98 V | 1.697..1.697 | 1.692..1.692 | 1.7..1.7 | schematic | - | pass |
+| open_vfb_low | >= 0 V | -0.04326..-0.04326 | -0.05027..-0.05027 | -0.03718..-0.03718 | schematic | - | fail |
+| open_code | 7 | 7 | 7 | 7 | schematic | - | pass |
+| series_idle | <= 0.05 V | 0.009512 | 0.01122 | 0.00901 | schematic | - | pass |
+| series_code | 0 | 0 | 0 | 0 | schematic | - | pass |
+| iref_overshoot | <= 10 % | 0 | 0 | 0.03193 | schematic | - | pass |
+| imean_trimmed_vcc5 | 28.5..31.5 uA | 29.92..30.12 | - | - | schematic | - | pass |
+| trimmed_error | <= 2.1 % | 0.2138..0.4451 | - | - | schematic | - | pass |
+| adaptor_margin | >= 22.8 mV | 39.62..43.26 | 30.92..41.67 | 36.61..43.26 | schematic | - | pass |
+| trimmed_corners | <= 5 % | 0.2028..0.6181 | 0.2248..1.012 | 0.2361..0.8483 | schematic | - | pass |
+| divider_ratio | <= 0.5 % | 0.1355..0.1525 | 2.118..2.313 | 0.1926..0.2146 | schematic | - | fail |
+| phase_strobe_count | 1 | 1 | 1 | 1 | schematic | - | pass |
+| phase_strobe_time | 4.05..4.15 us | 4.101 | 4.102 | 4.103 | schematic | - | pass |
+| phase_smp_to_strobe | 2..10 ns | 4.837 | 4.488 | 6.245 | schematic | - | pass |
+| phase_strobe_quiet | >= 20 ns | 86.15 | 86.63 | 81.59 | schematic | - | pass |
+| phase_ds_lead_min | >= 2 ns | 2.982 | 2.876 | 3.764 | schematic | - | pass |
+| phase_ds_lead_max | <= 5 ns | 3.44 | 3.356 | 4.209 | schematic | - | pass |
+| phase_ds_lag_min | >= 5 ns | 10.35 | 9.325 | 13.3 | schematic | - | pass |
+| phase_ds_lag_max | <= 20 ns | 10.52 | 9.45 | 13.46 | schematic | - | pass |
+| phase_eop_after_strobe | 1 | 1 | 1 | 1 | schematic | - | pass |
+| phase_eop_short_pulse | 0 | 0 | 0 | 0 | schematic | - | pass |
+| phase_reset | 0 | 0 | 0 | 0 | schematic | - | pass |
+| phase_edge | <= 1 ns | 0.5038 | 0.7966 | 0.5216 | schematic | - | pass |
+| phase_vdd_power | <= 15 uW | 5.022 | 3.406 | 11.22 | schematic | - | pass |
+| comp_offset_0p9 | -12..12 mV | - | - | - | schematic | - | pass |
+| comp_offset_0p6 | -12..12 mV | - | - | - | schematic | - | pass |
+| comp_offset_0p3 | -12..12 mV | - | - | - | schematic | - | fail |
+| comp_decide | <= 20 ns | 6.704 | 19.89 | 5.004 | schematic | - | pass |
+| comp_kickback | <= 2 mV | 0.8736 | 0.7502 | 0.9092 | schematic | - | pass |
+| comp_elec_strobe | <= 10 mV | 4.278 | 3.661 | 4.499 | schematic | - | pass |
+| comp_gates_on_vfb | <= 85 fF | 29.49 | 31.4 | 27.56 | schematic | - | pass |
+| comp_static_current | <= 5 nA | 0.265 | 0.2769 | 0.3477 | schematic | - | pass |
+| divider_ratio_block | -0.5..0.5 % | 0.07574 | -0.3466 | 0.2368 | schematic | - | pass |
+| divider_vfb_5v | <= 1.67 V | 1.662 | 1.655 | 1.667 | schematic | - | pass |
+| divider_rst_leakage | <= 100 pA | - | - | 3.494 | schematic | - | pass |
+| ladder_tap_error | <= 0.3 % | 0.0001333 | 7.5e-05 | 0.0001667 | schematic | - | pass |
+| ladder_current | <= 5 uA | 4.088 | 4.895 | 3.48 | schematic | - | pass |
+| divider_codes | 0 | 0 | 0 | 0 | schematic | - | pass |
+| loop_vsel | 0 | 0 | - | - | schematic | - | pass |
+| loop_code | 0 | 0 | - | - | schematic | - | pass |
+| loop_current | 0 | 0 | - | - | schematic | - | pass |
+| logic_routed | 0 | 0 | - | - | RTL, gates | - | pass |
+| logic_routed_reset | 0 | 0 | - | - | RTL, gates | - | pass |
+| function_block | 28.5..31.5 uA | 30.85..30.93 | 30.79..30.87 | 30.95..31.03 | layout | - | pass |
 
-Rows that no run gave a value for are left out: model_agreement, model_trimmed_error and the
-logic and flow rows (not built yet, signoff/pending), and startup_charge, which has no value at
-ff_hot case 1 (ngspice stops with "timestep too small" near VCC 0.1 V, pending; the other eight
-runs gave values). Stretch rows: untrimmed_3sigma met, 28.88-32.65 uA (3 sigma about the mean of
-20 samples, against 27-33 uA). function_block comes from `signoff run signoff/outstage.toml`
+Rows that no run gave a value for are left out: startup_charge, which has no value at ff_hot
+cases 1 and 3 (ngspice stops with "timestep too small" while VCC ramps with VDD at 0, pending);
+the other seven runs gave case 1 (VCC first) 1.50 pC at tt and 1.51 pC at ss_cold against 1 pC,
+case 2 0.05 pC, case 3 0.71 and 0.88 pC. Stretch rows: untrimmed_3sigma 28.88-32.65 uA (3 sigma
+about the mean of 20 samples, against 27-33 uA); the model's untrimmed error (3 sigma) 5.8-6.6 %
+and trim yield 100 % of 24 dice. function_block comes from `signoff run signoff/outstage.toml`
 (DRC clean in KLayout's deck and Magic's rules, LVS matched, the planted layout fault caught by
-lvs); the planted phase fault was caught by phase_strobe_quiet in signoff/tatsi.toml.
+lvs). In signoff/tatsi.toml the planted faults were caught by phase_strobe_quiet (tatsi_phase),
+logic_bench (tatsi_vccsel's jump to 7 compared with > for >=) and model_trimmed_error (tatsi_iref's
+fixed leg entered as 48 units for 84). The loop bench (tatsi/loop.py) ran the whole macro with
+tatsi_vccsel synthesised by Yosys into kit cells, in Icarus inside ngspice (d_cosim), and a host
+setting VCC = 2.9 + 0.3 VSEL between pulses.
 
-**CI's cost.** 308.7 CPU minutes for the whole of `.ci/run` against the 180 asked for, 40.4
-minutes wall on 8 cores. From the run folders' times (each run one ngspice on one core): drive 93
-(35 runs of 25.03 us), adaptor 90 (18 samples: trim and eight loads, 66 us each), trim 77 (10
-samples, 91 us each), comp 17, headroom 12, the rest 22 CPU minutes. The whole macro ran at 4.5 to
-6.4 s a simulated microsecond, eight runs side by side. On a 2-core machine that is about 155
-minutes wall, past the 120 at which CI is cut. The cause is the charge tolerance that the latches
-need (chgtol 1e-16 nearly doubles the time points; with ngspice's default or 1e-15 the comparators
-of the whole macro decided the wrong way in mismatch samples at ff_hot with 35 mV or more of
-input, notes/comparator-charge-tolerance.md) over the locked sample counts (trim 10, adaptor 6 a
-corner, untrimmed 20) and 20 us windows, which stay. What was cut is in notes/macro-speed.md.
+**CI's cost.** 443.1 CPU minutes for the whole of `.ci/run` against the 180 asked for, 68.4
+minutes wall on 8 cores; on a 2-core machine that is some 220 minutes wall, past the 120 at which
+CI is cut. From the run folders' file times (each run one ngspice on one core): adaptor 128 (18
+samples), drive 114 (35 runs), trim 98 (10 samples), comp 20, headroom 16, model 12 (three
+corners), series 9, loop 8, the rest 22, the three faults' reruns 9 CPU minutes. The same
+simulations as in the CI of 99aa060 (308.7 CPU minutes) took about 30 % longer each here (adaptor
+90, drive 93, trim 77 then); the machine was otherwise idle as far as this session knows, and the
+cause was not looked into. The model, loop, flow and logic benches and their faults add about
+35 CPU minutes. The cause of the total is the charge tolerance that the latches need (chgtol 1e-16
+nearly doubles the time points) over the locked sample counts and 20 us windows, which stay; no
+ngspice option that was tried saves 20 % with the adaptor's codes still right at ff_hot
+(notes/macro-speed-options.md).
 
 `make` at typical into 50 kOhm (tatsi_out extracted, the rest schematic; `make typical` on commit
 99aa060): pulse mean 30.84 uA, worst half-period 0.77 %, settling 0.57 %, overhead 103.5 uW. After

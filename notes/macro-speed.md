@@ -73,3 +73,15 @@ runs at 4.5-6.4 s a simulated microsecond with the tolerance its latches need, o
 simulated microseconds that the locked sample counts and 20 us windows ask for. What is left:
 fewer transistors (tatsi_phase 249, the seven comparators 25 each) and fewer time points at the
 handovers.
+
+## With the model, the logic and the loop (clean-clone CI of 3138372)
+
+68.4 minutes wall and 443.1 CPU minutes (user 26,443 s + sys 144 s) on 8 cores. From the run
+folders' file times: adaptor 128, drive 114, trim 98, comp 20, headroom 16, model 12, series 9,
+loop 8, the rest 22, faults 9 CPU minutes. The simulations that the CI of 99aa060 also ran took
+about 30 % longer each (adaptor 90, drive 93, trim 77 then); the cause was not looked into. The
+new benches add about 35 CPU minutes. Option trials on the tt drive deck and the adaptor at
+ff_hot (notes/macro-speed-options.md): trtol 10 saves 20-23 % and gave three wrong codes at
+ff_hot; trtol 12 and 15, reltol 1.5e-3 and 2e-3 moved the half-period or the pulse mean; xmu 0.3
+was slower. No option was changed. What is left is the circuit: transistors (tatsi_phase 249, the
+comparators about 175) and the time points at each rising CLK edge.
