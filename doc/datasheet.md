@@ -45,7 +45,7 @@ hysteresis. The amplitude is trimmed once in production (5 bits, 1 % steps).
 | ELEC | VCC | out | electrode; 0.6 V (20 kOhm) to 3.0 V (100 kOhm) during a pulse, held at VSS between pulses |
 | T[7:1] | VDD | out | comparator decisions, latched once a pulse: Tk = 1 where ELEC > 0.6 + 0.3 k V |
 | EOP | VDD | out | one CLK period high after each pulse whose strobe fired |
-| CODE[2:0], VSEL[2:0] | VDD | out | tatsi_vccsel: the last code (ones of T) and the VCC select |
+| CODE[2:0], VSEL[2:0] | VDD | out | of tatsi_vccsel, the synthesised block beside the analog macro (clk = CLK, rst_n = RST_N, eop = EOP, therm = T[7:1]): the last code (ones of T) and the VCC select |
 
 ## Operation
 
