@@ -18,8 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def limits():
-    """{row: (min, max, unit, stretch)} from every configuration and the files it includes."""
+def specs():
+    """{row: its [[spec]] table} from every configuration in signoff/ and the files it includes."""
     out = {}
 
     def read(path):
@@ -29,12 +29,18 @@ def limits():
         for p in [inc] if isinstance(inc, str) else (inc or []):
             read(p)
         for s in cfg.get("spec", []):
-            out[s["name"]] = (s.get("min"), s.get("max"), s.get("unit", ""), s.get("stretch", False))
+            out[s["name"]] = s
 
     for name in sorted(os.listdir(os.path.join(ROOT, "signoff"))):
         if name.endswith(".toml") and not name.endswith(".limits.toml"):
             read(os.path.join("signoff", name))
     return out
+
+
+def limits():
+    """{row: (min, max, unit, stretch)} from every configuration and the files it includes."""
+    return {n: (s.get("min"), s.get("max"), s.get("unit", ""), s.get("stretch", False))
+            for n, s in specs().items()}
 
 
 def limit_text(lo, hi, unit):
