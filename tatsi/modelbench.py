@@ -325,7 +325,7 @@ def main():
 
     # trimmed error over the burst: resistive 20 and 100 kOhm, and 20 kOhm + 1 uF
     code = nominal.trim(vcc_rule)
-    worst, burst_notes = 0.0, []
+    worst = 0.0
     for t in TEMPS:
         for v in VDDS:
             for r, cs in ((20e3, None), (100e3, None), (20e3, C_SERIES)):
