@@ -1,19 +1,30 @@
-* startup (R4): one power-up case a run, into 20 kOhm, IREF on, TRIG low except where said
-* case 1: VCC rises first (0..5 us), VDD at 10..15 us, RST_N released at 17 us
-* case 2: VDD rises first (0..5 us), VCC at 10..15 us, RST_N released at 17 us
-* case 3: both supplies over the first 2 us, RST_N held low, TRIG high from 3 to 12 us
-* figure: elec_charge_pc, the integral of |I(ELEC)| over 0..20 us (a 200 ns turn carries 6 pC)
+* startup (R4): one power-up case a run, IREF on, TRIG low except where said
+* case 1: VCC rises first (0..5 us), VDD at 10..15 us, RST_N released at 17 us, 20 kOhm
+* case 2: VDD rises first (0..5 us), VCC at 10..15 us, RST_N released at 17 us, 20 kOhm
+* case 3: both supplies over the first 2 us, RST_N held low, TRIG high from 3 to 12 us, 20 kOhm
+* cases 4-6, 50 kOhm: supplies together (4), VCC first (5), VDD first (6), each in 1 us and the
+* later one 3 us after the first; RST_N released as VDD arrives, TRIG twait after the later supply
+* figures: elec_charge_pc, the integral of |I(ELEC)| over the run (a 200 ns turn carries 6 pC),
+* and where TRIG starts a pulse, that pulse's (tatsi.startup on startup.txt)
 
 .param scase = 1
+.param twait = 20u
 .param trimcode = 16
-.param tvcc0 = {scase == 2 ? 10u : 1n}
-.param tvcc1 = {scase == 1 ? 5u : (scase == 2 ? 15u : 2u)}
-.param tvdd0 = {scase == 1 ? 10u : 1n}
-.param tvdd1 = {scase == 1 ? 15u : (scase == 2 ? 5u : 2u)}
-.param trst = {scase == 3 ? 1 : 17u}
-.param tclk = {scase == 1 ? 15u : (scase == 2 ? 5u : 0)}
-.param ttrig = {scase == 3 ? 3u : 1}
+.param tvcc0 = {scase == 2 ? 10u : (scase == 6 ? 3u : 1n)}
+.param tvcc1 = {scase == 1 ? 5u : (scase == 2 ? 15u : (scase == 3 ? 2u : (scase == 6 ? 4u : 1u)))}
+.param tvdd0 = {scase == 1 ? 10u : (scase == 5 ? 3u : 1n)}
+.param tvdd1 = {scase == 1 ? 15u : (scase == 2 ? 5u : (scase == 3 ? 2u : (scase == 5 ? 4u : 1u)))}
+.param trst = {scase == 3 ? 1 : (scase < 3 ? 17u : tvdd1)}
+.param tfirst = {twait + max(tvcc1, tvdd1)}
+.param ttrig = {scase == 3 ? 3u : (scase < 3 ? 1 : tfirst)}
 .param ttrigoff = {scase == 3 ? 12u : 1.1}
+.param rload = {scase < 4 ? 20k : 50k}
+.param tstop = {scase < 4 ? 20u : ttrig + 24.2u}
+.param tmax = {scase < 4 ? 5n : 10n}
+
+* the clock starts once VDD is up; in cases 4-6 its rising edges fall 30 ns before TRIG, as in
+* the drive bench, so that the synchroniser's pick does not hang on one edge
+.param tclk = {scase == 3 ? 0 : (scase < 3 ? tvdd1 : tvdd1 + 170n)}
 
 * supplies and host; the host's 1 uA reference lives on VDD: it rises with VDD and cannot push
 * IREF more than a diode above it
@@ -36,14 +47,22 @@ xtop vdd 0 vcc clk trg rst trim4 trimz trimz trimz trimz iref vrefl elec
 
 * electrode
 vsense elec el 0
-rload el 0 20k
+rload el 0 {rload}
 
-.tran 2n 20u 0 5n
+.tran 2n {tstop} 0 {tmax}
 .control
-save i(vsense)
+set wr_singlescale
+set wr_vecnames
+save i(vsense) v(vdd) v(rst) v(trg) v(xtop.st1) v(xtop.st2) v(xtop.iout) v(xtop.ibc)
 run
 let q = integ(abs(i(vsense)))
 let elec_charge_pc = vecmax(q)*1e12
 echo "elec_charge_pc = $&elec_charge_pc"
+let ielec = i(vsense)
+let st1 = v(xtop.st1)
+let st2 = v(xtop.st2)
+let vbp = v(xtop.iout)
+let vcasc = v(xtop.ibc)
+wrdata startup.txt ielec v(vdd) v(rst) v(trg) st1 st2 vbp vcasc
 .endc
 .end

@@ -40,8 +40,12 @@ the level shifters' outputs saved): while VCC ramps from 1 to 5 V over 4 us with
 electrode takes a steady 0.27-0.30 uA (ELEC 5.4-6.0 mV on 20 kOhm), which stops when the ramp
 stops (21 pA at 6 us): 1.44 pC of the 1.50 pC come from the ramp, 0.05 pC from VDD's. A current
 that follows dVCC/dt (1.25 V/us) is a capacitance of about 0.23 pF from nodes that follow VCC to
-ELEC, with the ELEC ground switch off (IDLE at 0.3-0.4 V, VDD at 0): the shifters' outputs sit at
-0 and VCC as designed (SO and SD off), and VBP and VCASC follow VCC. The charge is then about
-0.23 pF x 5 V whatever the ramp's speed. Which capacitance (the SO PMOS halves' drains in their
-VCC wells, the extracted wiring, the capacitors' bottom plates) is not separated; a ground switch
-for ELEC that is on while VDD is absent would take it. Not changed in this round.
+ELEC, with the ELEC ground switch off (IDLE at 0.3-0.41 V, VDD at 0). VBP and VCASC follow VCC.
+The shifters wake with OUT low, which for DS is a driving half's state: from VCC at about 1.1 V,
+DS1H and DS2H sit at 0 V and DS1HB and DS2HB at VCC, so both SO switches are closed and both SD
+switches open onto B1 and B2, while ST1H is at 0 V and ST1HB at VCC, so the series switches are
+open (a rerun of this deck with those nodes saved: 1.45 pC by the ramp's end, 1.50 pC in all, a
+peak of 8.6 uA at VCC 1.06 V). The charge is then about 0.23 pF x 5 V whatever the ramp's speed.
+Which capacitance behind the closed SO switches carries it (the capacitors' bottom plates, the SO
+and SD drains in their wells, the extracted wiring) is not separated; a ground switch for ELEC
+that is on while VDD is absent would take it. Not changed in this round.
