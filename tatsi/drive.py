@@ -124,16 +124,21 @@ def figures(path):
     }
 
 
-def main():
+def post(bench, filename, read):
+    """Print `read`'s figures of $SIGNOFF_DIR/filename as `name = number`; 1 on a ValueError."""
     d = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figs = figures(os.path.join(d, "drive.txt"))
+        figs = read(os.path.join(d, filename))
     except ValueError as e:
-        print(f"drive: {e}", file=sys.stderr)
+        print(f"{bench}: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def main():
+    return post("drive", "drive.txt", figures)
 
 
 if __name__ == "__main__":

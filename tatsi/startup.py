@@ -3,13 +3,12 @@
 Reads startup.txt in $SIGNOFF_DIR. A run whose TRIG never rises while RST_N is high has no pulse,
 and only the deck's own charge figure is printed for it.
 """
-import os
 import sys
 
 import numpy as np
 
 from tatsi import measure
-from tatsi.drive import read_wrdata, rises
+from tatsi.drive import post, read_wrdata, rises
 
 WINDOW = (4e-6, 24e-6)   # pulse mean, from TRIG, as the drive bench
 TURNS_FROM = 2e-6        # turns judged from here after TRIG
@@ -56,15 +55,7 @@ def figures(path):
 
 
 def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figs = figures(os.path.join(d, "startup.txt"))
-    except ValueError as e:
-        print(f"startup: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return post("startup", "startup.txt", figures)
 
 
 if __name__ == "__main__":
