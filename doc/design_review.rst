@@ -1,9 +1,9 @@
 Design review: findings and what shows each
 ============================================
 
-Findings R1-R10 come from the review of the plan, S1-S2 from a second review of the plan, and
-F1-F11 from the review of the first cut. Each row names the test or run of this project that
-shows the fix and its result in the run named. "CI" is the clean-clone ``.ci/run`` of the commit
+Findings R1-R10 come from the review of the plan, S1-S2 from a second review of the plan,
+F1-F11 from the review of the first cut, and F12-F13 from later runs of the macro's power-up. Each
+row names the test or run of this project that shows the fix and its result in the run named. "CI" is the clean-clone ``.ci/run`` of the commit
 named in the README's results table (``signoff run signoff/tatsi.toml`` and
 ``signoff run signoff/outstage.toml``); "sim" is a ``signoff sim`` run named in the row.
 "Extracted" means tatsi_out from its layout (``make layout``, parasitics "c"), the other blocks
@@ -159,3 +159,13 @@ on their schematics.
      - rows ``phase_eop_after_strobe``, ``phase_eop_short_pulse``; ``flow_hold``,
        ``flow_setup`` (stock OpenROAD flow, slow and fast corners, 5 % derate)
      - CI of 3138372: EOP as in R3; flow_setup 56.58 ns, flow_hold 0.134 ns (register to register on the falling edge), flow_violations 0; input EOP's hold 99.66 ns by OpenSTA on the routed block (notes/vccsel-first-cut.md)
+   * - F12
+     - first TRIG soon after power-up: no current, then 45 % over
+     - none in the circuit; the datasheet asks for 20 us after the later supply
+     - ``first_pulse``, ``first_pulse_turns``, ``early_pulse*``
+     - CI of e95a64e: 30.80-31.11 uA, turns within 1.2 %; ff_hot VCC first: ngspice stops (pending)
+   * - F13
+     - datasheet: no SO closes before VDD; with VCC first both do
+     - the Power-up paragraph gives the 1.5 pC and its path
+     - ``startup_charge`` case 1; a rerun with the DS outputs saved
+     - CI of e95a64e: 1.50 / 1.51 pC (tt / ss_cold), pending

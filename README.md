@@ -30,11 +30,11 @@ lands on two equal hold capacitors and not on VFB, the taps or ELEC.
 ## Results
 
 **The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
-HOME, under `/usr/bin/time`) was of commit 3138372: 68 min 23 s wall and 443.1 CPU minutes (user
-26,443 s + sys 144 s) on 8 cores; pytest 231 passed; `signoff run signoff/outstage.toml` ended
-**SIGNOFF PASS**; `signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (60 of 64 spec items
+HOME, under `/usr/bin/time`) was of commit e95a64e: 72 min 50 s wall and 477.6 CPU minutes (user
+28,507 s + sys 146 s) on 8 cores; pytest 241 passed; `signoff run signoff/outstage.toml` ended
+**SIGNOFF PASS**; `signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (60 of 66 spec items
 passed, every other on signoff/pending; the three planted faults caught). The commits after it
-change documents and the two document generators only (this table's model column, the datasheet).
+change documents only.
 
 The table below was written by `python3 -m tatsi.results build/signoff/tatsi
 build/signoff/outstage` from that CI run's own files. "layout" means tatsi_out extracted from its
@@ -71,6 +71,9 @@ and greatest over the row's loads and samples.
 | bias_excursion | <= 10 mV | 7.904..9.042 | 7.793..8.751 | 8.328..9.663 | schematic | - | pass |
 | cap_residual | <= 10 mV | 5.324..7.54 | 6.286..8.556 | 4.85..6.786 | schematic | - | pass |
 | imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.81 | 31.12 | schematic | - | pass |
+| early_pulse | reported | 25.54 | - | - | schematic | - | ? (stretch) |
+| early_pulse_turn_min | reported | -0.1762 | - | - | schematic | - | ? (stretch) |
+| early_pulse_turn_max | reported | 44.59 | - | - | schematic | - | ? (stretch) |
 | open_vfb_high | <= 1.98 V | 1.697..1.697 | 1.692..1.692 | 1.7..1.7 | schematic | - | pass |
 | open_vfb_low | >= 0 V | -0.04326..-0.04326 | -0.05027..-0.05027 | -0.03718..-0.03718 | schematic | - | fail |
 | open_code | 7 | 7 | 7 | 7 | schematic | - | pass |
@@ -116,10 +119,15 @@ and greatest over the row's loads and samples.
 | logic_routed_reset | 0 | 0 | - | - | RTL, gates | - | pass |
 | function_block | 28.5..31.5 uA | 30.85..30.93 | 30.79..30.87 | 30.95..31.03 | layout | - | pass |
 
-Rows that no run gave a value for are left out: startup_charge, which has no value at ff_hot
-cases 1 and 3 (ngspice stops with "timestep too small" while VCC ramps with VDD at 0, pending);
-the other seven runs gave case 1 (VCC first) 1.50 pC at tt and 1.51 pC at ss_cold against 1 pC,
-case 2 0.05 pC, case 3 0.71 and 0.88 pC. Stretch rows: untrimmed_3sigma 28.88-32.65 uA (3 sigma
+Rows with a run that gave no value are left out. startup_charge has no value at ff_hot cases 1
+and 3 (ngspice stops with "timestep too small" while VCC ramps with VDD at 0, pending); the other
+seven runs gave case 1 (VCC first) 1.50 pC at tt and 1.51 pC at ss_cold against 1 pC, case 2
+0.05 pC, case 3 0.71 and 0.88 pC. first_pulse and first_pulse_turns (the first pulse, TRIG 20 us
+after the later supply, startup cases 4-6) have no value at ff_hot case 5 (VCC first, ngspice stops
+at 94 ns, pending); the other eight runs gave pulse means of 30.91-30.92 uA at tt, 30.80 uA at
+ss_cold and 31.10-31.11 uA at ff_hot, and turns from 2 us after TRIG within 0.68-1.17 % of them.
+The stretch rows early_pulse* keep a pulse triggered 2 us after power-up (tt, supplies together)
+on record: turns from -0.18 to 44.59 uA, pulse mean 25.54 uA. Stretch rows: untrimmed_3sigma 28.88-32.65 uA (3 sigma
 about the mean of 20 samples, against 27-33 uA); the model's untrimmed error (3 sigma) 5.8-6.6 %
 and trim yield 100 % of 24 dice. function_block comes from `signoff run signoff/outstage.toml`
 (DRC clean in KLayout's deck and Magic's rules, LVS matched, the planted layout fault caught by
@@ -129,18 +137,16 @@ fixed leg entered as 48 units for 84). The loop bench (tatsi/loop.py) ran the wh
 tatsi_vccsel synthesised by Yosys into kit cells, in Icarus inside ngspice (d_cosim), and a host
 setting VCC = 2.9 + 0.3 VSEL between pulses.
 
-**CI's cost.** 443.1 CPU minutes for the whole of `.ci/run` against the 180 asked for, 68.4
-minutes wall on 8 cores; on a 2-core machine that is some 220 minutes wall, past the 120 at which
-CI is cut. From the run folders' file times (each run one ngspice on one core): adaptor 128 (18
-samples), drive 114 (35 runs), trim 98 (10 samples), comp 20, headroom 16, model 12 (three
-corners), series 9, loop 8, the rest 22, the three faults' reruns 9 CPU minutes. The same
-simulations as in the CI of 99aa060 (308.7 CPU minutes) took about 30 % longer each here (adaptor
-90, drive 93, trim 77 then); the machine was otherwise idle as far as this session knows, and the
-cause was not looked into. The model, loop, flow and logic benches and their faults add about
-35 CPU minutes. The cause of the total is the charge tolerance that the latches need (chgtol 1e-16
-nearly doubles the time points) over the locked sample counts and 20 us windows, which stay; no
-ngspice option that was tried saves 20 % with the adaptor's codes still right at ff_hot
-(notes/macro-speed-options.md).
+**CI's cost.** 477.6 CPU minutes for the whole of `.ci/run` against the 180 asked for, 72.8
+minutes wall on 8 cores; on a 2-core machine that is some 240 minutes wall, past the 120 at which
+CI is cut. From the run folders' file times (each run one ngspice on one core, so these are wall
+times of runs that shared the machine): drive 131 (35 runs), adaptor 123 (18 samples), trim 89 (10
+samples), startup 38 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take 33),
+comp 17, model 15 (three corners), headroom 15, series 8, loop 6, the rest 17, and the three
+faults' reruns 9.7 minutes wall. The cause of the total is the charge tolerance that the latches
+need (chgtol 1e-16 nearly doubles the time points) over the locked sample counts and 20 us windows,
+which stay; no ngspice option that was tried saves 20 % with the adaptor's codes still right at
+ff_hot (notes/macro-speed-options.md).
 
 `make` at typical into 50 kOhm (tatsi_out extracted, the rest schematic; `make typical` on commit
 99aa060): pulse mean 30.84 uA, worst half-period 0.77 %, settling 0.57 %, overhead 103.5 uW. After
@@ -184,7 +190,7 @@ OPEN means that every failure is on the pending list `signoff/pending`, which CI
 | `spice/tatsi_top.spice` | the macro, hand-written |
 | `layout/` | `tatsi_out.tcl`, the drawn output stage (Magic, the kit's device generators); `tatsi_out_png.py` renders doc/tatsi_out_layout.png from the GDS |
 | `benches/` | plain ngspice decks; `host.inc` is what the host gives the macro in every whole-macro deck |
-| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the model of errors and noise (`model.py`) and its bench (`modelbench.py`), the loop bench (`loop.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`), plot, the production record (`production.py`), the README's results table (`results.py`) and the datasheet's (`datasheet.py`) |
+| `tatsi/` | Python: the production trim (`trim.py`), the tester stand-in (`tester.py`), the model of errors and noise (`model.py`) and its bench (`modelbench.py`), the loop bench (`loop.py`), the one-process ngspice driver (`ngspice.py`), measurements (`measure.py`, `drive.py`, `startup.py`), plot, the production record (`production.py`), the README's results table (`results.py`) and the datasheet's (`datasheet.py`) |
 | `tests/` | pytest; `cases/` inputs written here; `fixtures/` inputs from elsewhere; `faults/` planted bugs |
 | `signoff/` | `tatsi.toml` (kind models: leaves, tatsi_out's layout, benches, the project's own rows, the phase fault), `outstage.toml` (kind analog: tatsi_out drawn, its row and the layout fault), their locked copies `*.limits.toml`, `pending` |
 | `rtl/` | `tatsi_vccsel.sv`, the VCC select (synthesisable SystemVerilog) |

@@ -85,3 +85,11 @@ ff_hot (notes/macro-speed-options.md): trtol 10 saves 20-23 % and gave three wro
 ff_hot; trtol 12 and 15, reltol 1.5e-3 and 2e-3 moved the half-period or the pulse mean; xmu 0.3
 was slower. No option was changed. What is left is the circuit: transistors (tatsi_phase 249, the
 comparators about 175) and the time points at each rising CLK edge.
+
+## With the first pulse after power-up (clean-clone CI of e95a64e)
+
+72.8 minutes wall and 477.6 CPU minutes (user 28,507 s + sys 146 s) on 8 cores. From the run
+folders' file times (runs sharing the machine): drive 131, adaptor 123, trim 89, startup 38 (the
+first-pulse cases 4-6 at three corners, about 46 simulated us each, and the 2 us case at tt
+take 33 of it), comp 17, model 15, headroom 15, series 8, loop 6, the rest 17, faults 9.7 minutes
+wall. Every other figure of the run equals the CI of 3138372's.
