@@ -56,19 +56,19 @@ def test_turns_before_2_us_are_not_judged():
     assert max(turns) == pytest.approx(30e-6, rel=1e-3)
 
 
-def _write(tmp_path, cols):
+def _write(tmp_path, run):
+    # every tenth point of a run from _run, as the deck's wrdata columns, VDD at 1.8 V
+    t, i, st1, st2, trg, rst = (x[::10] for x in run)
     names = ["time", "ielec", "v(vdd)", "v(rst)", "v(trg)", "st1", "st2"]
+    rows = np.column_stack([t, i, np.full_like(t, 1.8), rst, trg, st1, st2])
     p = tmp_path / "startup.txt"
-    rows = np.column_stack([cols[n] for n in names])
     p.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9g}" for x in r) for r in rows))
     return str(p)
 
 
 def test_figures_from_a_file(tmp_path):
-    t, i, st1, st2, trg, rst = _run(lambda t: np.where(t < T_TRIG + 2.17e-6, 0.0, 30e-6), t_end=T_TRIG + 24.4e-6)
-    t, i, st1, st2, trg, rst = (x[::10] for x in (t, i, st1, st2, trg, rst))
-    path = _write(tmp_path, {"time": t, "ielec": i, "v(vdd)": np.full_like(t, 1.8),
-                             "v(rst)": rst, "v(trg)": trg, "st1": st1, "st2": st2})
+    path = _write(tmp_path, _run(lambda t: np.where(t < T_TRIG + 2.17e-6, 0.0, 30e-6),
+                                 t_end=T_TRIG + 24.4e-6))
     figs = startup.figures(path)
     assert figs["pulse_ua"] == pytest.approx(30.0, rel=1e-3)
     assert figs["turn_dev_pct"] < 1
@@ -76,16 +76,12 @@ def test_figures_from_a_file(tmp_path):
 
 
 def test_no_pulse_gives_no_figures(tmp_path):
-    t, i, st1, st2, trg, rst = (x[::10] for x in _run(lambda t: 0 * t, rst_at=50e-6))
-    path = _write(tmp_path, {"time": t, "ielec": i, "v(vdd)": np.full_like(t, 1.8),
-                             "v(rst)": rst, "v(trg)": trg, "st1": st1, "st2": st2})
+    path = _write(tmp_path, _run(lambda t: 0 * t, rst_at=50e-6))
     assert startup.figures(path) == {}
 
 
 def test_a_run_that_ends_inside_the_window_fails(tmp_path):
-    t, i, st1, st2, trg, rst = (x[::10] for x in _run(lambda t: 30e-6 + 0 * t, t_end=T_TRIG + 10e-6))
-    path = _write(tmp_path, {"time": t, "ielec": i, "v(vdd)": np.full_like(t, 1.8),
-                             "v(rst)": rst, "v(trg)": trg, "st1": st1, "st2": st2})
+    path = _write(tmp_path, _run(lambda t: 30e-6 + 0 * t, t_end=T_TRIG + 10e-6))
     with pytest.raises(ValueError):
         startup.figures(path)
 
