@@ -2,9 +2,9 @@ Design review: findings and what shows each
 ============================================
 
 Findings R1-R10 come from the review of the plan, S1-S2 from a second review of the plan,
-F1-F11 from the review of the first cut, and F12-F13 from later runs of the macro's power-up. Each
-row names the test or run of this project that shows the fix and its result in the run named. "CI" is the clean-clone ``.ci/run`` of the commit
-named in the README's results table (``signoff run signoff/tatsi.toml`` and
+F1-F11 from the review of the first cut, and F12-F13 from later runs of the macro's power-up.
+Each row names the test or run of this project that shows the fix and its result in the run
+named. "CI" is the clean-clone ``.ci/run`` of the commit named in the README's results table (``signoff run signoff/tatsi.toml`` and
 ``signoff run signoff/outstage.toml``); "sim" is a ``signoff sim`` run named in the row.
 "Extracted" means tatsi_out from its layout (``make layout``, parasitics "c"), the other blocks
 on their schematics.
