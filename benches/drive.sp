@@ -24,6 +24,8 @@ rload el ser {rload}
 cseries ser 0 {cser}
 rseries ser 0 {rshort}
 
+* bypass: no figure here is a latch's decision (notes/macro-speed-options.md)
+.option bypass=1
 .tran 1n 25.03u 0 10n
 .control
 set wr_singlescale

@@ -18,6 +18,9 @@ vtrig trigs 0 pwl(0 0 1.03u 0 1.031u {vhost})
 vsense elec el 0
 rload el 0 {rload}
 
+* bypass: no figure here is a latch's decision (notes/macro-speed-options.md)
+.option bypass=1
+
 .control
 save i(vsense) v(elec)
 * first run: where ELEC sits

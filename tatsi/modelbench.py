@@ -279,7 +279,7 @@ def adaptor(p):
 def macro(p):
     vcc = tester.bench_vcc(MACRO_RLOAD, p)
     text = tester.deck("model: the whole macro at code 16", p["vdd"], vcc, MACRO_RLOAD,
-                       tester.MEAS_WINDOW[1], code=16)
+                       tester.MEAS_WINDOW[1], code=16, bypass=True)
     with Session(text, init=SKY130_INIT, workdir=tester.env("SIGNOFF_DIR")) as s:
         s.run()
         return tester.mean_current(s, tester.MEAS_WINDOW) * 1e-6

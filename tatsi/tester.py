@@ -48,8 +48,11 @@ def bench_vcc(rload, p):
     return max(p["vcc_min"], min(p["vcc_max"], 30e-6 * rload + p["headroom"]))
 
 
-def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
-    """A whole-macro deck: the corner's header and leaves, the top, the host, a resistive load."""
+def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)", bypass=False):
+    """A whole-macro deck: the corner's header and leaves, the top, the host, a resistive load.
+
+    bypass: ngspice's device bypass, for decks whose figures are mean currents; never where a
+    comparator's decision is read (notes/macro-speed-options.md)."""
     with open(os.path.join(ROOT, "spice", "tatsi_top.spice")) as f:
         top = f.read()
     with open(os.path.join(ROOT, "benches", "host.inc")) as f:
@@ -57,6 +60,8 @@ def deck(title, vdd, vcc, rload, tstop, temp=None, code=16, save="i(vsense)"):
     lines = [f"* {title}", f".include {env('SIGNOFF_HEADER')}"]
     if temp is not None:
         lines.append(f".temp {temp}")    # the production trim's own temperature, after the header
+    if bypass:
+        lines.append(".option bypass=1")
     lines += [
         f".include {env('SIGNOFF_NETLIST')}",
         top,
@@ -92,7 +97,7 @@ def production_trim(p):
     carry the last code's history (notes/trim-steps-in-one-transient.md)."""
     vcc = bench_vcc(TRIM_RLOAD, p)
     text = deck("production trim: 27 C, VDD 1.8 V, 50 kOhm", 1.8, vcc, TRIM_RLOAD,
-                TRIM_WINDOW[1], temp=27)
+                TRIM_WINDOW[1], temp=27, bypass=True)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
         def measure_code(code):
             s.cmd(f"alterparam trimcode = {int(code)}")
@@ -109,7 +114,7 @@ def figures_trim(p, code):
              ("imean_vcc5_ua", 20e3, 5.0)]
     out = []
     text = deck(f"trimmed code {code} at the corner", p["vdd"], loads[0][2], loads[0][1],
-                MEAS_WINDOW[1], code=code)
+                MEAS_WINDOW[1], code=code, bypass=True)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
         for name, r, vcc in loads:
             s.cmd("reset")
@@ -125,7 +130,8 @@ def figures_production(code):
     50 kOhm, over the 20 us window (`make trim`, one mismatch sample a call)."""
     p = corner_params()
     text = deck(f"production reading at code {code}: 27 C, VDD 1.8 V, 50 kOhm", 1.8,
-                bench_vcc(TRIM_RLOAD, p), TRIM_RLOAD, MEAS_WINDOW[1], temp=27, code=code)
+                bench_vcc(TRIM_RLOAD, p), TRIM_RLOAD, MEAS_WINDOW[1], temp=27, code=code,
+                bypass=True)
     with Session(text, init=SKY130_INIT, workdir=env("SIGNOFF_DIR")) as s:
         s.run()
         return mean_current(s, MEAS_WINDOW)

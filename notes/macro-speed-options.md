@@ -79,3 +79,45 @@ trtol or reltol (the only options that cut the time points by 20 % or more) eith
 pulse figures or gives wrong comparator decisions at ff_hot. What is left to cut CPU time is
 the circuit's own cost (transistors, and the time points at the clock handovers), not the
 options.
+
+## Device bypass (chgtol 1e-16 kept)
+
+**Why.** The clean-clone CI of e95a64e took 477.6 CPU minutes, and the CI machine cut it at
+7200 s in its faults stage (notes/macro-speed.md). ngspice's `bypass=1` reuses a transistor's last
+evaluation while its terminal voltages and current move by less than reltol; it was last tried
+with the default charge tolerance (notes/comparator-charge-tolerance.md).
+
+**Seen.** A 6.03 us slice of the tt drive deck at 20 kOhm (`ngspice -b` with signoff's
+.spiceinit, the two runs side by side): 114.5 s of analysis without bypass and 68.7 s with it
+(-40 %), 6,435 and 6,370 time points, pulse mean from 1 to 5 us after TRIG 31.0555 and 31.0607 uA.
+Most of the time is spent evaluating transistors (load time 86.5 of 112.8 s of the transient
+without bypass, 50.0 of 68.1 s with it).
+
+With `bypass=1` in `[spice] options` (every simulation):
+
+- drive, tt, 20 kOhm: 30.889 uA (30.8693 without), half-period 0.533 % (0.424), settling
+  0.406 % (0.496); at VCC 5.0 V 30.929 uA (30.925), 0.676 % (0.704), 0.580 % (0.285).
+- adaptor at ff_hot, six samples: the trim took the same codes (15, 12, 13, 11, 14, 16), but
+  samples 2 and 6 each read one wrong code, and the margins were 42.93, 41.54, 43.03, 43.71,
+  41.11 and 37.39 mV against 43.26, 36.61, 42.69, 42.83, 41.12 and 42.69: a comparator's
+  regeneration starts from changes below the bypass test's reltol, so the bypass freezes it.
+
+With `.option bypass=1` in single decks:
+
+- startup at ff_hot, cases 1 and 5 (VCC first): ngspice stops with "timestep too small" at
+  0.36 ns (node xtop.xiref.st4), where without bypass they ran to 346 and 94 ns; cases 4 and 6
+  were not run so.
+- drive at ss_cold, 20 and 100 kOhm: 30.783 and 30.748 uA (30.7973 and 30.7688 in the CI of
+  e95a64e), half-period 0.342 and 0.786 % (0.499, 0.647), settling 0.525 and 0.386 % (0.336,
+  0.077), bias excursion 7.95 and 8.84 mV (7.79, 8.75), residual 6.27 and 8.60 mV (6.29, 8.56).
+- trim at tt, samples 1-4: the same codes (15, 12, 13, 11); the trimmed currents at 20 and
+  100 kOhm and at 20 kOhm with VCC 5.0 V within 0.15 % of the CI of e95a64e (29.8905-30.0648 uA
+  against 29.8909-30.0688), the worst error 0.365 % (0.364).
+
+**Kept.** `.option bypass=1` in the decks whose figures are currents, voltages and power over
+whole periods, and where no comparator's decision is read: the drive and headroom decks, the
+production trim's search and its figures (tatsi/tester.py), and the model bench's whole-macro
+run. The adaptor's runs per load, the startup, open, series and offstate decks and the block
+benches (comp, phase, divider) run without it. tatsi_phase's latches still decide in every
+whole-macro deck; a wrong decision there stops the handovers and shows in every current row
+(notes/phase-charge-tolerance.md), which the runs above and the CI did not show.
