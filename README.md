@@ -30,8 +30,8 @@ lands on two equal hold capacitors and not on VFB, the taps or ELEC.
 ## Results
 
 **The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
-HOME, under `/usr/bin/time`) was of commit e95a64e: 72 min 50 s wall and 477.6 CPU minutes (user
-28,507 s + sys 146 s) on 8 cores; pytest 241 passed; `signoff run signoff/outstage.toml` ended
+HOME, under `/usr/bin/time`) was of commit a955783: 76 min 32 s wall and 501.2 CPU minutes (user
+29,906 s + sys 164 s) on 8 cores; pytest 241 passed; `signoff run signoff/outstage.toml` ended
 **SIGNOFF PASS**; `signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (60 of 66 spec items
 passed, every other on signoff/pending; the three planted faults caught). The commits after it
 change documents only.
@@ -48,18 +48,18 @@ and greatest over the row's loads and samples.
 
 | row | limit | tt | ss_cold | ff_hot | on | model (tt; ss_cold; ff_hot) | status |
 |---|---|---|---|---|---|---|---|
-| function_typical | 28.5..31.5 uA | 30.87..30.89 | - | - | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
-| function_corners | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
-| imean_typical_code | 28.5..31.5 uA | 30.87..30.89 | 30.77..30.8 | 30.97..31.07 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
-| imean_trimmed | 28.5..31.5 uA | 29.87..30.08 | - | - | schematic | - | pass |
-| half_period | <= 10 % | 0.4239..0.7108 | 0.4986..0.6469 | 0.5048..0.6527 | schematic | - | pass |
-| headroom | <= 5 % | - | 0.04605..0.2246 | - | schematic | - | pass |
-| settling | <= 10 % | 0.2376..0.496 | 0.07662..0.336 | 0.4154..0.8463 | schematic | - | pass |
+| function_typical | 28.5..31.5 uA | 30.86..30.89 | - | - | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| function_corners | 28.5..31.5 uA | 30.86..30.89 | 30.75..30.79 | 31.02..31.06 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| imean_typical_code | 28.5..31.5 uA | 30.88..30.89 | 30.75..30.78 | 31.02..31.07 | schematic | 30.82..31.03; 30.75..30.92; 30.94..31.22 | pass |
+| imean_trimmed | 28.5..31.5 uA | 29.87..30.1 | - | - | schematic | - | pass |
+| half_period | <= 10 % | 0.5326..0.6278 | 0.3418..0.7859 | 0.391..0.7349 | schematic | - | pass |
+| headroom | <= 5 % | - | 0.07627..0.1689 | - | schematic | - | pass |
+| settling | <= 10 % | 0.2353..0.4063 | 0.3859..0.5248 | 0.3486..0.8546 | schematic | - | pass |
 | adaptor | 0 | 0 | 0 | 0 | schematic | - | pass |
 | offstate_leakage | <= 50 nA | - | - | 0.0001843..0.0009055 | schematic | - | pass |
-| overhead_power | <= 220 uW | 127.1 | - | - | schematic | - | pass |
-| untrimmed_3sigma | 27..33 uA | 28.88..32.65 | - | - | schematic | - | ? (stretch) |
-| model_agreement | <= 2 % | 0.209 | 0.1109 | 0.3476 | model | - | pass |
+| overhead_power | <= 220 uW | 127 | - | - | schematic | - | pass |
+| untrimmed_3sigma | 27..33 uA | 28.87..32.69 | - | - | schematic | - | ? (stretch) |
+| model_agreement | <= 2 % | 0.2357 | 0.1424 | 0.2149 | model | - | pass |
 | model_trimmed_error | <= 5 % | 2.208 | 1.803 | 3.104 | model | - | pass |
 | model_untrimmed_error | reported | 6.143 | 5.843 | 6.626 | model | - | ? (stretch) |
 | model_trim_yield | reported | 100 | 100 | 100 | model | - | ? (stretch) |
@@ -68,9 +68,9 @@ and greatest over the row's loads and samples.
 | flow_setup | >= 0 ns | 56.58 | - | - | RTL, gates | - | pass |
 | flow_hold | >= 0 ns | 0.1337 | - | - | RTL, gates | - | pass |
 | flow_violations | 0 | 0 | - | - | RTL, gates | - | pass |
-| bias_excursion | <= 10 mV | 7.904..9.042 | 7.793..8.751 | 8.328..9.663 | schematic | - | pass |
-| cap_residual | <= 10 mV | 5.324..7.54 | 6.286..8.556 | 4.85..6.786 | schematic | - | pass |
-| imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.81 | 31.12 | schematic | - | pass |
+| bias_excursion | <= 10 mV | 8.121..9.255 | 7.954..8.836 | 8.295..9.605 | schematic | - | pass |
+| cap_residual | <= 10 mV | 5.341..7.579 | 6.266..8.597 | 5.035..6.668 | schematic | - | pass |
+| imean_vcc5_typical_code | 28.5..31.5 uA | 30.93 | 30.78 | 31.14 | schematic | - | pass |
 | early_pulse | reported | 25.54 | - | - | schematic | - | ? (stretch) |
 | early_pulse_turn_min | reported | -0.1762 | - | - | schematic | - | ? (stretch) |
 | early_pulse_turn_max | reported | 44.59 | - | - | schematic | - | ? (stretch) |
@@ -80,10 +80,10 @@ and greatest over the row's loads and samples.
 | series_idle | <= 0.05 V | 0.009512 | 0.01122 | 0.00901 | schematic | - | pass |
 | series_code | 0 | 0 | 0 | 0 | schematic | - | pass |
 | iref_overshoot | <= 10 % | 0 | 0 | 0.03193 | schematic | - | pass |
-| imean_trimmed_vcc5 | 28.5..31.5 uA | 29.92..30.12 | - | - | schematic | - | pass |
-| trimmed_error | <= 2.1 % | 0.2138..0.4451 | - | - | schematic | - | pass |
-| adaptor_margin | >= 22.8 mV | 39.62..43.26 | 30.92..41.67 | 36.61..43.26 | schematic | - | pass |
-| trimmed_corners | <= 5 % | 0.2028..0.6181 | 0.2248..1.012 | 0.2361..0.8483 | schematic | - | pass |
+| imean_trimmed_vcc5 | 28.5..31.5 uA | 29.91..30.11 | - | - | schematic | - | pass |
+| trimmed_error | <= 2.1 % | 0.216..0.4417 | - | - | schematic | - | pass |
+| adaptor_margin | >= 22.8 mV | 39.62..43.26 | 36.54..41.67 | 36.61..43.26 | schematic | - | pass |
+| trimmed_corners | <= 5 % | 0.2028..0.6181 | 0.2248..0.7971 | 0.2361..0.8483 | schematic | - | pass |
 | divider_ratio | <= 0.5 % | 0.1355..0.1525 | 2.118..2.313 | 0.1926..0.2146 | schematic | - | fail |
 | phase_strobe_count | 1 | 1 | 1 | 1 | schematic | - | pass |
 | phase_strobe_time | 4.05..4.15 us | 4.101 | 4.102 | 4.103 | schematic | - | pass |
@@ -127,7 +127,7 @@ after the later supply, startup cases 4-6) have no value at ff_hot case 5 (VCC f
 at 94 ns, pending); the other eight runs gave pulse means of 30.91-30.92 uA at tt, 30.80 uA at
 ss_cold and 31.10-31.11 uA at ff_hot, and turns from 2 us after TRIG within 0.68-1.17 % of them.
 The stretch rows early_pulse* keep a pulse triggered 2 us after power-up (tt, supplies together)
-on record: turns from -0.18 to 44.59 uA, pulse mean 25.54 uA. Stretch rows: untrimmed_3sigma 28.88-32.65 uA (3 sigma
+on record: turns from -0.18 to 44.59 uA, pulse mean 25.54 uA. Stretch rows: untrimmed_3sigma 28.87-32.69 uA (3 sigma
 about the mean of 20 samples, against 27-33 uA); the model's untrimmed error (3 sigma) 5.8-6.6 %
 and trim yield 100 % of 24 dice. function_block comes from `signoff run signoff/outstage.toml`
 (DRC clean in KLayout's deck and Magic's rules, LVS matched, the planted layout fault caught by
@@ -137,16 +137,21 @@ fixed leg entered as 48 units for 84). The loop bench (tatsi/loop.py) ran the wh
 tatsi_vccsel synthesised by Yosys into kit cells, in Icarus inside ngspice (d_cosim), and a host
 setting VCC = 2.9 + 0.3 VSEL between pulses.
 
-**CI's cost.** 477.6 CPU minutes for the whole of `.ci/run` against the 180 asked for, 72.8
-minutes wall on 8 cores; on a 2-core machine that is some 240 minutes wall, past the 120 at which
+**CI's cost.** 501.2 CPU minutes for the whole of `.ci/run` against the 180 asked for, 76.5
+minutes wall on 8 cores; on a 2-core machine that is some 250 minutes wall, past the 120 at which
 CI is cut. From the run folders' file times (each run one ngspice on one core, so these are wall
-times of runs that shared the machine): drive 131 (35 runs), adaptor 123 (18 samples), trim 89 (10
-samples), startup 38 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take 33),
-comp 17, model 15 (three corners), headroom 15, series 8, loop 6, the rest 17, and the three
-faults' reruns 9.7 minutes wall. The cause of the total is the charge tolerance that the latches
-need (chgtol 1e-16 nearly doubles the time points) over the locked sample counts and 20 us windows,
-which stay; no ngspice option that was tried saves 20 % with the adaptor's codes still right at
-ff_hot (notes/macro-speed-options.md).
+times of runs that shared the machine): adaptor 126 (18 samples), trim 115 (10 samples), drive
+114 (35 runs), startup 40 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take
+about 33), headroom 22, comp 20, series 11, model 10 (three corners), loop 8, open 7, the rest 12,
+and the three faults' reruns 7.8 minutes wall. The drive and headroom decks, the production trim's
+decks and the model's whole-macro run use ngspice's device bypass, which took 36-40 % less CPU
+than the same deck without it, run side by side; this machine ran slower during the CI than during
+the one before (runs that did not change took up to 1.43 times as long), so the total does not show
+it (notes/macro-speed.md). The cause of the total is the charge tolerance that the latches need
+(chgtol 1e-16 nearly doubles the time points) over the locked sample counts and 20 us windows,
+which stay. Bypass in the adaptor's runs per load moved its codes and divider figures, and in the
+startup deck it stopped ngspice at ff_hot; the comp, phase, divider, open, series and offstate
+decks were not tried with it (notes/macro-speed-options.md).
 
 `make` at typical into 50 kOhm (tatsi_out extracted, the rest schematic; `make typical` on commit
 99aa060): pulse mean 30.84 uA, worst half-period 0.77 %, settling 0.57 %, overhead 103.5 uW. After

@@ -114,10 +114,36 @@ With `.option bypass=1` in single decks:
   100 kOhm and at 20 kOhm with VCC 5.0 V within 0.15 % of the CI of e95a64e (29.8905-30.0648 uA
   against 29.8909-30.0688), the worst error 0.365 % (0.364).
 
-**Kept.** `.option bypass=1` in the decks whose figures are currents, voltages and power over
-whole periods, and where no comparator's decision is read: the drive and headroom decks, the
-production trim's search and its figures (tatsi/tester.py), and the model bench's whole-macro
-run. The adaptor's runs per load, the startup, open, series and offstate decks and the block
-benches (comp, phase, divider) run without it. tatsi_phase's latches still decide in every
+- a tester deck (tatsi/tester.py, trim sample 1's header, code 16, 50 kOhm, 11.03 us, the two
+  runs side by side in libngspice): 121.8 s of CPU without bypass and 77.8 s with it (-36 %),
+  pulse mean from 4 to 10 us after TRIG 30.2032 and 30.1949 uA.
+
+With bypass in the adaptor's runs per load up to 4 us after TRIG and off from there (`stop when`,
+`option bypass=0`, `resume`), so that SMP, STRB and every decision ran without it: no wrong code
+in six samples at ff_hot and ss_cold each, but the divider ratio error rose from 0.19-0.21 to
+0.26-0.32 % at ff_hot and from 2.31 to 2.86 % at ss_cold sample 1, and ff_hot sample 2's margin
+moved from 36.61 to 42.91 mV. The divider and the holds integrate picoampere currents over the
+microseconds before SMP, which the bypass test's absolute current tolerance (1 pA) passes over.
+Not kept; the runs were stopped after eight of the twelve samples.
+
+**Kept** (commit a955783). `.option bypass=1` in the decks whose figures are currents, voltages
+and power over whole periods, and where no comparator's decision is read: the drive and headroom
+decks, the production trim's search and its figures (tatsi/tester.py), and the model bench's
+whole-macro run. The adaptor's runs per load, the startup, open, series and offstate decks and the
+block benches (comp, phase, divider) run without it. tatsi_phase's latches still decide in every
 whole-macro deck; a wrong decision there stops the handovers and shows in every current row
 (notes/phase-charge-tolerance.md), which the runs above and the CI did not show.
+
+**Its clean-clone CI (a955783).** Every row passed or missed as in the CI of e95a64e, with the
+same six on signoff/pending. Compared as the README table gives them (least and greatest of a
+row at a corner), the bypassed figures moved by up to 0.05 uA (0.16 %, ff_hot) in the pulse means,
+0.16 points in half-period, 0.31 points in settling (ss_cold, 0.34-0.52 %), 0.22 mV in the bias
+excursion, 0.19 mV in the residual, 0.02 uA in the trimmed currents (imean_trimmed 29.87-30.10 uA,
+trimmed_error 0.22-0.44 %) and 0.13 points in model_agreement (0.14-0.24 %); headroom 0.08-0.17 %
+(0.05-0.22); untrimmed_3sigma 28.87-32.69 uA (28.88-32.65). The adaptor's figures
+at ss_cold moved (worst margin 30.92 to 36.54 mV, worst trimmed_corners 1.012 to 0.797 %) while
+its runs per load had no bypass, which points to a trim code that changed; sample 6's search read
+29.837 uA at code 16 and 30.138 uA at 17, 0.16 and 0.14 % from 30 uA, and took 17. The earlier
+run's codes were not kept, so which sample moved was not confirmed. Its CPU time is in
+notes/macro-speed.md: the machine was slower during that run, and the figure does not show the
+saving.

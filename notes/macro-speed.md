@@ -93,3 +93,25 @@ folders' file times (runs sharing the machine): drive 131, adaptor 123, trim 89,
 first-pulse cases 4-6 at three corners, about 46 simulated us each, and the 2 us case at tt
 take 33 of it), comp 17, model 15, headroom 15, series 8, loop 6, the rest 17, faults 9.7 minutes
 wall. Every other figure of the run equals the CI of 3138372's.
+
+## Cut at 7200 s, and device bypass (clean-clone CI of a955783)
+
+**Seen.** The CI machine stopped the run of e95a64e at 7200 s in its faults stage, after the
+spec stage had printed every row; that of 3138372 (443.1 CPU minutes here) had finished there.
+
+**Fix.** Device bypass in the decks that read no latch's decision (notes/macro-speed-options.md):
+a 6 us slice of the drive deck and an 11 us tester deck took 40 % and 36 % less CPU, each run
+side by side with its twin without bypass. The other decks are as before.
+
+**Its CI.** 76 min 32 s wall and 501.2 CPU minutes (user 29,906 s + sys 164 s) on 8 cores; from
+the run folders' file times adaptor 126, trim 115, drive 114, startup 40, headroom 22, comp 20,
+series 11, model 10, loop 8, open 7, the rest 12 minutes, and the faults' reruns 7.8 minutes wall
+(9.7 before). This machine was slower during that run than during e95a64e's: runs that did not
+change took 0.92 to 1.43 times as long (comp 1.19, series 1.43, open 1.40, loop 1.42, startup
+1.05, offstate 0.92), and the same drive deck (tt, 20 kOhm, 25 us) took 354 s alone at 17:00 UTC
+against 170 s with eight runs side by side in e95a64e's CI. So the CPU figure of one run does not
+show a change of 40 %; the side-by-side pairs above do. Scaled from e95a64e's run folders (40 %
+off the drive and headroom decks and the model's whole-macro run, 36 % off the tester decks, which
+are all of the trim bench and the quarter of the adaptor's simulated time that its trim takes), the
+bypassed benches come to about 267 CPU minutes where they took 373, some 370 in all at that run's
+speed: an estimate, not a run. The 180 are not reached.
