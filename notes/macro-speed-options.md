@@ -99,8 +99,9 @@ With `bypass=1` in `[spice] options` (every simulation):
   0.406 % (0.496); at VCC 5.0 V 30.929 uA (30.925), 0.676 % (0.704), 0.580 % (0.285).
 - adaptor at ff_hot, six samples: the trim took the same codes (15, 12, 13, 11, 14, 16), but
   samples 2 and 6 each read one wrong code, and the margins were 42.93, 41.54, 43.03, 43.71,
-  41.11 and 37.39 mV against 43.26, 36.61, 42.69, 42.83, 41.12 and 42.69: a comparator's
-  regeneration starts from changes below the bypass test's reltol, so the bypass freezes it.
+  41.11 and 37.39 mV against 43.26, 36.61, 42.69, 42.83, 41.12 and 42.69. The likely cause: a
+  comparator's regeneration starts from changes below the bypass test's reltol, which the bypass
+  passes over.
 
 With `.option bypass=1` in single decks:
 
@@ -113,17 +114,16 @@ With `.option bypass=1` in single decks:
 - trim at tt, samples 1-4: the same codes (15, 12, 13, 11); the trimmed currents at 20 and
   100 kOhm and at 20 kOhm with VCC 5.0 V within 0.15 % of the CI of e95a64e (29.8905-30.0648 uA
   against 29.8909-30.0688), the worst error 0.365 % (0.364).
-
 - a tester deck (tatsi/tester.py, trim sample 1's header, code 16, 50 kOhm, 11.03 us, the two
   runs side by side in libngspice): 121.8 s of CPU without bypass and 77.8 s with it (-36 %),
   pulse mean from 4 to 10 us after TRIG 30.2032 and 30.1949 uA.
 
 With bypass in the adaptor's runs per load up to 4 us after TRIG and off from there (`stop when`,
 `option bypass=0`, `resume`), so that SMP, STRB and every decision ran without it: no wrong code
-in six samples at ff_hot and ss_cold each, but the divider ratio error rose from 0.19-0.21 to
+in the eight samples that finished (six at ff_hot, two at ss_cold), but the divider ratio error rose from 0.19-0.21 to
 0.26-0.32 % at ff_hot and from 2.31 to 2.86 % at ss_cold sample 1, and ff_hot sample 2's margin
-moved from 36.61 to 42.91 mV. The divider and the holds integrate picoampere currents over the
-microseconds before SMP, which the bypass test's absolute current tolerance (1 pA) passes over.
+moved from 36.61 to 42.91 mV. The likely cause: the divider and the holds integrate picoampere
+currents over the microseconds before SMP, below the bypass test's absolute current tolerance.
 Not kept; the runs were stopped after eight of the twelve samples.
 
 **Kept** (commit a955783). `.option bypass=1` in the decks whose figures are currents, voltages
@@ -137,7 +137,7 @@ whole-macro deck; a wrong decision there stops the handovers and shows in every 
 **Its clean-clone CI (a955783).** Every row passed or missed as in the CI of e95a64e, with the
 same six on signoff/pending. Compared as the README table gives them (least and greatest of a
 row at a corner), the bypassed figures moved by up to 0.05 uA (0.16 %, ff_hot) in the pulse means,
-0.16 points in half-period, 0.31 points in settling (ss_cold, 0.34-0.52 %), 0.22 mV in the bias
+0.16 points in half-period, 0.31 points in settling (ss_cold, 0.39-0.52 %), 0.22 mV in the bias
 excursion, 0.19 mV in the residual, 0.02 uA in the trimmed currents (imean_trimmed 29.87-30.10 uA,
 trimmed_error 0.22-0.44 %) and 0.13 points in model_agreement (0.14-0.24 %); headroom 0.08-0.17 %
 (0.05-0.22); untrimmed_3sigma 28.87-32.69 uA (28.88-32.65). The adaptor's figures

@@ -105,7 +105,7 @@ side by side with its twin without bypass. The other decks are as before.
 
 **Its CI.** 76 min 32 s wall and 501.2 CPU minutes (user 29,906 s + sys 164 s) on 8 cores; from
 the run folders' file times adaptor 126, trim 115, drive 114, startup 40, headroom 22, comp 20,
-series 11, model 10, loop 8, open 7, the rest 12 minutes, and the faults' reruns 7.8 minutes wall
+series 11, model 10, loop 8, open 7, the rest 11 minutes, and the faults' reruns 7.8 minutes wall
 (9.7 before). This machine was slower during that run than during e95a64e's: runs that did not
 change took 0.92 to 1.43 times as long (comp 1.19, series 1.43, open 1.40, loop 1.42, startup
 1.05, offstate 0.92), and the same drive deck (tt, 20 kOhm, 25 us) took 354 s alone at 17:00 UTC
