@@ -142,7 +142,7 @@ minutes wall on 8 cores; on a 2-core machine that is some 250 minutes wall, past
 CI is cut. From the run folders' file times (each run one ngspice on one core, so these are wall
 times of runs that shared the machine): adaptor 126 (18 samples), trim 115 (10 samples), drive
 114 (35 runs), startup 40 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take
-about 33), headroom 22, comp 20, series 11, model 10 (three corners), loop 8, open 7, the rest 11,
+about 35), headroom 22, comp 20, series 11, model 10 (three corners), loop 8, open 7, the rest 11,
 and the three faults' reruns 7.8 minutes wall. The drive and headroom decks, the production trim's
 decks and the model's whole-macro run use ngspice's device bypass, which took 36-40 % less CPU
 than the same deck without it, run side by side; this machine ran slower during the CI than during
