@@ -74,7 +74,7 @@ on their schematics.
      - CI too long
      - see the README: runs, options and the speed of the whole macro
      - CI's wall and CPU time, seconds a simulated microsecond (README)
-     - missed: 501.2 CPU minutes, 76.5 minutes wall on 8 cores (CI of a955783); chgtol 1e-16, which the latches need; device bypass where no latch's decision is read took 36-40 % less CPU side by side (notes/macro-speed-options.md)
+     - missed: 470.6 CPU minutes, 74.1 minutes wall on 8 cores (CI of a089b21); chgtol 1e-16, which the latches need; device bypass where no latch's decision is read took 25 % less CPU, eight runs sharing the machine (notes/macro-speed-options.md)
    * - R10
      - trim step and code-16 budget
      - 84-unit fixed leg, 1 % units; nearer of two codes; equal Vds for every mirror device

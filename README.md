@@ -30,8 +30,8 @@ lands on two equal hold capacitors and not on VFB, the taps or ELEC.
 ## Results
 
 **The last clean-clone CI run** (`bash .ci/run` on a fresh clone with ../shared beside it, empty
-HOME, under `/usr/bin/time`) was of commit a955783: 76 min 32 s wall and 501.2 CPU minutes (user
-29,906 s + sys 164 s) on 8 cores; pytest 241 passed; `signoff run signoff/outstage.toml` ended
+HOME, under `/usr/bin/time`) was of commit a089b21: 74 min 4 s wall and 470.6 CPU minutes (user
+28,075 s + sys 158 s) on 8 cores; pytest 241 passed; `signoff run signoff/outstage.toml` ended
 **SIGNOFF PASS**; `signoff run signoff/tatsi.toml` ended **SIGNOFF OPEN** (60 of 66 spec items
 passed, every other on signoff/pending; the three planted faults caught). The commits after it
 change documents only.
@@ -137,21 +137,23 @@ fixed leg entered as 48 units for 84). The loop bench (tatsi/loop.py) ran the wh
 tatsi_vccsel synthesised by Yosys into kit cells, in Icarus inside ngspice (d_cosim), and a host
 setting VCC = 2.9 + 0.3 VSEL between pulses.
 
-**CI's cost.** 501.2 CPU minutes for the whole of `.ci/run` against the 180 asked for, 76.5
-minutes wall on 8 cores; on a 2-core machine that is some 250 minutes wall, past the 120 at which
+**CI's cost.** 470.6 CPU minutes for the whole of `.ci/run` against the 180 asked for, 74.1
+minutes wall on 8 cores (the CI of a089b21; that of a955783, the same code, took 501.2 and 76.5 and
+gave the same figures); on a 2-core machine that is some 235 minutes wall, past the 120 at which
 CI is cut. From the run folders' file times (each run one ngspice on one core, so these are wall
-times of runs that shared the machine): adaptor 126 (18 samples), trim 115 (10 samples), drive
-114 (35 runs), startup 40 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take
-about 35), headroom 22, comp 20, series 11, model 10 (three corners), loop 8, open 7, the rest 11,
-and the three faults' reruns 7.8 minutes wall. The drive and headroom decks, the production trim's
-decks and the model's whole-macro run use ngspice's device bypass, which took 36-40 % less CPU
-than the same deck without it, run side by side; this machine ran slower during the CI than during
-the one before (runs that did not change took up to 1.43 times as long), so the total does not show
-it (notes/macro-speed.md). The cause of the total is the charge tolerance that the latches need
-(chgtol 1e-16 nearly doubles the time points) over the locked sample counts and 20 us windows,
-which stay. Bypass in the adaptor's runs per load moved its codes and divider figures, and in the
-startup deck it stopped ngspice at ff_hot; the comp, phase, divider, open, series and offstate
-decks were not tried with it (notes/macro-speed-options.md).
+times of runs that shared the machine): adaptor 124 (18 samples), trim 106 (10 samples), drive 91
+(35 runs), startup 48 (19 runs, of which the first-pulse cases 4-6 and the 2 us case take about
+43), headroom 20, comp 18, model 10 (three corners), series 9, loop 9, open 7, the rest 11, and the
+three faults' reruns 9.2 minutes wall. The drive and headroom decks, the production trim's decks
+and the model's whole-macro run use ngspice's device bypass: the tt drive deck took 25 % less CPU
+with it than without, four of each sharing the machine, and 36-40 % less with two runs side by
+side. This machine ran slower during these CIs than during the one before (the drive deck without
+bypass took 228-314 s with eight side by side, against 170 s in the CI of e95a64e), so the totals
+do not show the saving (notes/macro-speed.md). The cause of the total is the charge tolerance that
+the latches need (chgtol 1e-16 nearly doubles the time points) over the locked sample counts and
+20 us windows, which stay. Bypass in the adaptor's runs per load moved its codes and divider
+figures, and in the startup deck it stopped ngspice at ff_hot; the comp, phase, divider, open,
+series and offstate decks were not tried with it (notes/macro-speed-options.md).
 
 `make` at typical into 50 kOhm (tatsi_out extracted, the rest schematic; `make typical` on commit
 99aa060): pulse mean 30.84 uA, worst half-period 0.77 %, settling 0.57 %, overhead 103.5 uW. After

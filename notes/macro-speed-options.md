@@ -117,6 +117,8 @@ With `.option bypass=1` in single decks:
 - a tester deck (tatsi/tester.py, trim sample 1's header, code 16, 50 kOhm, 11.03 us, the two
   runs side by side in libngspice): 121.8 s of CPU without bypass and 77.8 s with it (-36 %),
   pulse mean from 4 to 10 us after TRIG 30.2032 and 30.1949 uA.
+- the tt drive deck at 20 kOhm (25 us), eight at once, four with bypass and four without: 169-213
+  s of CPU with it and 228-277 s without (-25 % on the means), 22,675 time points each without.
 
 With bypass in the adaptor's runs per load up to 4 us after TRIG and off from there (`stop when`,
 `option bypass=0`, `resume`), so that SMP, STRB and every decision ran without it: no wrong code

@@ -110,8 +110,18 @@ series 11, model 10, loop 8, open 7, the rest 11 minutes, and the faults' reruns
 change took 0.92 to 1.43 times as long (comp 1.19, series 1.43, open 1.40, loop 1.42, startup
 1.05, offstate 0.92), and the same drive deck (tt, 20 kOhm, 25 us) took 354 s alone at 17:00 UTC
 against 170 s with eight runs side by side in e95a64e's CI. So the CPU figure of one run does not
-show a change of 40 %; the side-by-side pairs above do. Scaled from e95a64e's run folders (40 %
-off the drive and headroom decks and the model's whole-macro run, 36 % off the tester decks, which
-are all of the trim bench and the quarter of the adaptor's simulated time that its trim takes), the
-bypassed benches come to about 267 CPU minutes where they took 373, some 370 in all at that run's
-speed: an estimate, not a run. The 180 are not reached.
+show the saving; runs of the same deck with and without bypass at the same time do (below). The
+180 are not reached.
+
+**Again (clean-clone CI of a089b21, the same code with documents changed).** 74 min 4 s wall and
+470.6 CPU minutes (user 28,075 s + sys 158 s), every figure equal to the CI of a955783's; adaptor
+124, trim 106, drive 91, startup 48, headroom 20, comp 18, model 10, series 9, loop 9, open 7, the
+rest 11 minutes, the faults' reruns 9.2 minutes wall. Right after it, the tt drive deck at 20 kOhm
+(25 us) ran eight at once, four with bypass and four without: 169-213 s of CPU with it (mean 191)
+and 228-277 s without (mean 256), 25 % less; the same deck without bypass had taken 170 s in
+e95a64e's CI, and 245-311 s when eight copies of it ran alone just before. With every run sharing
+the machine, bypass saves less than with two side by side (36-40 %). Scaled from e95a64e's run
+folders with 25 % off the bypassed decks (the drive, headroom and trim benches, the model's
+whole-macro run and the adaptor's trim, about 373 of its 477.6 CPU minutes), that CI would have
+taken some 385: an estimate, not a run.
+
