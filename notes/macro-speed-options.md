@@ -136,7 +136,8 @@ block benches (comp, phase, divider) run without it. tatsi_phase's latches still
 whole-macro deck; a wrong decision there stops the handovers and shows in every current row
 (notes/phase-charge-tolerance.md), which the runs above and the CI did not show.
 
-**Its clean-clone CI (a955783).** Every row passed or missed as in the CI of e95a64e, with the
+**Its clean-clone CI (a955783; a089b21 gave the same figures).** Every row passed or missed as in
+the CI of e95a64e, with the
 same six on signoff/pending. Compared as the README table gives them (least and greatest of a
 row at a corner), the bypassed figures moved by up to 0.05 uA (0.16 %, ff_hot) in the pulse means,
 0.16 points in half-period, 0.31 points in settling (ss_cold, 0.39-0.52 %), 0.22 mV in the bias
